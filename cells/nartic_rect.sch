@@ -1,0 +1,156 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {nartic_rect.sch  bootstrapped NMOS bridge and shunt limiter} 0 -260 0 0 0.4 0.4 {}
+T {bridge} 0 -160 0 0 0.3 0.3 {}
+T {cross-coupled pair, 1 mA peak at Vgs 1.3 V} 80 -60 0 0 0.2 0.2 {}
+T {upper switches, ten times below Cb} 480 -60 0 0 0.2 0.2 {}
+T {bootstrap} 0 240 0 0 0.3 0.3 {}
+T {Cb about 2 pF, ten times the gate of MN3} 80 340 0 0 0.2 0.2 {}
+T {refresh diodes, gate lifted by about one threshold} 480 340 0 0 0.2 0.2 {}
+T {threshold reference, 0.26 uA at 2 V} 880 340 0 0 0.2 0.2 {}
+T {limiter} 0 640 0 0 0.3 0.3 {}
+T {divider, 3.23 V against VREF06; Cff adds a zero near 70 kHz} 80 740 0 0 0.2 0.2 {}
+T {error amplifier, resistor tail so it needs no bias (0.2 uA at 2 V)} 480 740 0 0 0.2 0.2 {}
+T {current gain into the shunt gate} 80 1140 0 0 0.2 0.2 {}
+T {kick, 1.35 pF: 1.4 uA per V/us into MDG} 880 1140 0 0 0.2 0.2 {}
+T {hold-down, about 1 uA, against gate pumping by the antenna} 1280 1140 0 0 0.2 0.2 {}
+T {shunt 1000 um, 23 mA peak at Vgs 1 V; replica 1:1000} 80 1540 0 0 0.2 0.2 {}
+C {iopin.sym} -400 0 0 0 {name=p1 lab=LA}
+C {iopin.sym} -400 40 0 0 {name=p2 lab=LB}
+C {iopin.sym} -400 80 0 0 {name=p3 lab=VRECT}
+C {ipin.sym} -400 120 0 0 {name=p4 lab=VREF06}
+C {iopin.sym} -400 160 0 0 {name=p5 lab=ILIM}
+C {iopin.sym} -400 200 0 0 {name=p6 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=MN1 l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -30 0 0 {name=l1 lab=LA}
+C {lab_pin.sym} 80 0 0 0 {name=l2 lab=LB}
+C {lab_pin.sym} 120 30 0 0 {name=l3 lab=VSS}
+C {lab_pin.sym} 120 0 0 0 {name=l4 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=MN2 l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=LB}
+C {lab_pin.sym} 280 0 0 0 {name=l6 lab=LA}
+C {lab_pin.sym} 320 30 0 0 {name=l7 lab=VSS}
+C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=MN3 l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -30 0 0 {name=l9 lab=LA}
+C {lab_pin.sym} 480 0 0 0 {name=l10 lab=GA}
+C {lab_pin.sym} 520 30 0 0 {name=l11 lab=VRECT}
+C {lab_pin.sym} 520 0 0 0 {name=l12 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 0 {name=MN4 l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -30 0 0 {name=l13 lab=LB}
+C {lab_pin.sym} 680 0 0 0 {name=l14 lab=GB}
+C {lab_pin.sym} 720 30 0 0 {name=l15 lab=VRECT}
+C {lab_pin.sym} 720 0 0 0 {name=l16 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 100 400 0 0 {name=CBA model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 100 370 0 0 {name=l17 lab=GA}
+C {lab_pin.sym} 100 430 0 0 {name=l18 lab=LA}
+C {sg13g2_pr/cap_cmim.sym} 300 400 0 0 {name=CBB model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 370 0 0 {name=l19 lab=GB}
+C {lab_pin.sym} 300 430 0 0 {name=l20 lab=LB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 400 0 0 {name=MRA l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 370 0 0 {name=l21 lab=VBST}
+C {lab_pin.sym} 480 400 0 0 {name=l22 lab=VBST}
+C {lab_pin.sym} 520 430 0 0 {name=l23 lab=GA}
+C {lab_pin.sym} 520 400 0 0 {name=l24 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 400 0 0 {name=MRB l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 370 0 0 {name=l25 lab=VBST}
+C {lab_pin.sym} 680 400 0 0 {name=l26 lab=VBST}
+C {lab_pin.sym} 720 430 0 0 {name=l27 lab=GB}
+C {lab_pin.sym} 720 400 0 0 {name=l28 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 900 400 0 0 {name=RB w=0.5e-6 l=2000e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 370 0 0 {name=l29 lab=VRECT}
+C {lab_pin.sym} 900 430 0 0 {name=l30 lab=VBST}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 400 0 0 {name=MD1 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 370 0 0 {name=l31 lab=VBST}
+C {lab_pin.sym} 1080 400 0 0 {name=l32 lab=VBST}
+C {lab_pin.sym} 1120 430 0 0 {name=l33 lab=VSS}
+C {lab_pin.sym} 1120 400 0 0 {name=l34 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1300 400 0 0 {name=CWA model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1300 370 0 0 {name=l35 lab=GA}
+C {lab_pin.sym} 1300 430 0 0 {name=l36 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1400 400 0 0 {name=CWB model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1400 370 0 0 {name=l37 lab=GB}
+C {lab_pin.sym} 1400 430 0 0 {name=l38 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 100 800 0 0 {name=RD1 w=0.5e-6 l=2721e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 770 0 0 {name=l39 lab=VRECT}
+C {lab_pin.sym} 100 830 0 0 {name=l40 lab=VDIV}
+C {sg13g2_pr/rhigh.sym} 200 800 0 0 {name=RD2 w=0.5e-6 l=650e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 770 0 0 {name=l41 lab=VDIV}
+C {lab_pin.sym} 200 830 0 0 {name=l42 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 300 800 0 0 {name=CFF model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 770 0 0 {name=l43 lab=VRECT}
+C {lab_pin.sym} 300 830 0 0 {name=l44 lab=VDIV}
+C {sg13g2_pr/rhigh.sym} 500 800 0 0 {name=RT w=0.5e-6 l=300e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 770 0 0 {name=l45 lab=VRECT}
+C {lab_pin.sym} 500 830 0 0 {name=l46 lab=CS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 800 0 0 {name=MP1 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 830 0 0 {name=l47 lab=NM}
+C {lab_pin.sym} 680 800 0 0 {name=l48 lab=VDIV}
+C {lab_pin.sym} 720 770 0 0 {name=l49 lab=CS}
+C {lab_pin.sym} 720 800 0 0 {name=l50 lab=VRECT}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 800 0 0 {name=MP2 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 830 0 0 {name=l51 lab=O1}
+C {lab_pin.sym} 880 800 0 0 {name=l52 lab=VREF06}
+C {lab_pin.sym} 920 770 0 0 {name=l53 lab=CS}
+C {lab_pin.sym} 920 800 0 0 {name=l54 lab=VRECT}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 1000 0 0 {name=MM3 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 970 0 0 {name=l55 lab=NM}
+C {lab_pin.sym} 680 1000 0 0 {name=l56 lab=NM}
+C {lab_pin.sym} 720 1030 0 0 {name=l57 lab=VSS}
+C {lab_pin.sym} 720 1000 0 0 {name=l58 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1000 0 0 {name=MM4 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 970 0 0 {name=l59 lab=O1}
+C {lab_pin.sym} 880 1000 0 0 {name=l60 lab=NM}
+C {lab_pin.sym} 920 1030 0 0 {name=l61 lab=VSS}
+C {lab_pin.sym} 920 1000 0 0 {name=l62 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 1100 1000 0 0 {name=RO1 w=0.5e-6 l=500e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 970 0 0 {name=l63 lab=O1}
+C {lab_pin.sym} 1100 1030 0 0 {name=l64 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 1200 0 0 {name=MM5 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 1170 0 0 {name=l65 lab=PD}
+C {lab_pin.sym} 80 1200 0 0 {name=l66 lab=O1}
+C {lab_pin.sym} 120 1230 0 0 {name=l67 lab=VSS}
+C {lab_pin.sym} 120 1200 0 0 {name=l68 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1200 0 0 {name=MPD l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1230 0 0 {name=l69 lab=PD}
+C {lab_pin.sym} 280 1200 0 0 {name=l70 lab=PD}
+C {lab_pin.sym} 320 1170 0 0 {name=l71 lab=VRECT}
+C {lab_pin.sym} 320 1200 0 0 {name=l72 lab=VRECT}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 1200 0 0 {name=MPM l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 1230 0 0 {name=l73 lab=SG}
+C {lab_pin.sym} 480 1200 0 0 {name=l74 lab=PD}
+C {lab_pin.sym} 520 1170 0 0 {name=l75 lab=VRECT}
+C {lab_pin.sym} 520 1200 0 0 {name=l76 lab=VRECT}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 1200 0 0 {name=MDG l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 1170 0 0 {name=l77 lab=SG}
+C {lab_pin.sym} 680 1200 0 0 {name=l78 lab=SG}
+C {lab_pin.sym} 720 1230 0 0 {name=l79 lab=VSS}
+C {lab_pin.sym} 720 1200 0 0 {name=l80 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 900 1200 0 0 {name=CK model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 1170 0 0 {name=l81 lab=VRECT}
+C {lab_pin.sym} 900 1230 0 0 {name=l82 lab=SG}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1300 0 0 {name=MBL l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1270 0 0 {name=l95 lab=SG}
+C {lab_pin.sym} 1280 1300 0 0 {name=l96 lab=VBST}
+C {lab_pin.sym} 1320 1330 0 0 {name=l97 lab=VSS}
+C {lab_pin.sym} 1320 1300 0 0 {name=l98 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1100 1200 0 0 {name=CWS model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1100 1170 0 0 {name=l83 lab=SG}
+C {lab_pin.sym} 1100 1230 0 0 {name=l84 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 1200 0 0 {name=CWD model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1200 1170 0 0 {name=l85 lab=VDIV}
+C {lab_pin.sym} 1200 1230 0 0 {name=l86 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 1600 0 0 {name=MSH l=0.45u w=1000u ng=100 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 1570 0 0 {name=l87 lab=LA}
+C {lab_pin.sym} 80 1600 0 0 {name=l88 lab=SG}
+C {lab_pin.sym} 120 1630 0 0 {name=l89 lab=LB}
+C {lab_pin.sym} 120 1600 0 0 {name=l90 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1600 0 0 {name=MREP l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1570 0 0 {name=l91 lab=ILIM}
+C {lab_pin.sym} 280 1600 0 0 {name=l92 lab=SG}
+C {lab_pin.sym} 320 1630 0 0 {name=l93 lab=VSS}
+C {lab_pin.sym} 320 1600 0 0 {name=l94 lab=VSS}

@@ -1,0 +1,213 @@
+=============================
+NARTIC design notes
+=============================
+
+Each note records a design failure met while the first circuits were brought
+up, its cause and the fix. Figures name the bench and corner that showed them.
+All are schematic simulations.
+
+1 Rectifier and limiter
+=======================
+
+1.1 Efficiency could not be read from the tank's own power
+----------------------------------------------------------
+The power into the antenna pins, taken as the average of V(LA,LB) times the
+coil current, moved by 1 to 4 uW with the time step alone. The reactive power
+at the pins is about a hundred times the real power at 20 uA, so a phase error
+of a milliradian swamps the result. rect_eff therefore takes the real power
+from the pin currents of the core and the modulator, and adds the series loss
+of the tuning capacitor from its current and the series resistance of the
+kit's cap_cmim model.
+
+1.2 Bootstrap lift lost to the switch's gate
+--------------------------------------------
+With 0.5 pF bootstrap capacitors the gate of MN3 rose by only 0.1 V above the
+antenna, because the charge was shared with the gate of the 40 um switch, and
+the bridge behaved as a plain diode-connected one. The capacitors are now
+1.94 pF, about ten times the gate, and the refresh diodes are 2 um wide.
+
+1.3 Full bootstrap swing conducts backwards
+-------------------------------------------
+A capacitor charged to the full opposite-antenna swing, as in the paper's
+Figure 3, lifts the gate by about 1.3 V at 2.0 V rectified. The upper switch
+then stays on after the antenna falls below the rail, returns charge to the
+tank and hard-switches the tuning capacitor. The lift is set instead by a
+threshold reference (MD1 and the refresh diodes), about 0.2 to 0.3 V, which
+an ideal-source sweep showed to be near the efficiency optimum (0.3 to 0.5 V
+gave 72 to 75% at 20 to 25 uA, against 68% for no lift).
+
+1.4 Shunt gate pumped by the antenna
+------------------------------------
+The first rect_eff run at tt gave 18% efficiency. The 1000 um shunt's overlap
+capacitance pumped its gate to 0.5 V every cycle, because the only pull-down
+was the diode MDG, which is off below its threshold. The shunt then drew
+about 150 uW at 2.0 V. A weak hold-down (MBL, gate at VBST) keeps the gate
+below 0.1 V, and efficiency rose to 64.4% (rect_eff, tt).
+
+1.5 Limiter loop oscillated
+---------------------------
+An error amplifier with a compensation capacitor on its output acted as an
+integrator, and with the storage capacitor as a second integrator the rail
+went into a limit cycle of 200 to 250 mV (rect_clamp, tt). The amplifier now
+has a resistive load on its output (RO1), so the loop is proportional, a
+resistor tail gives it enough current at 3.2 V without any bias, and a
+0.1 pF capacitor across the top of the divider adds a zero. The rail settles
+at 3.24 V with 14 mV of ripple (rect_clamp, tt).
+
+1.6 Efficiency search diverged at the fast corner
+-------------------------------------------------
+A secant search on vind left the useful range at the fast corner, where the
+net rail current is almost flat at low fields. The search is now a bracketed
+Illinois search inside 0.05 to 0.3 V.
+
+1.7 Limiter relaxed under load
+------------------------------
+In the first whole-chip frame at tt (0.4 V field, 20 uA on VDD12) the limiter
+was already active and fell into a relaxation cycle of 60 mV and 3 us: the
+shunt turned fully on, the antenna collapsed, CLK stopped for a microsecond
+each cycle and the demodulator read the collapses as pauses. The no-load
+onset of rect_clamp had not shown it, because the rail then decays only by
+leakage. The error amplifier's load RO1 was cut from 8.2 to 2.7 Mohm, which
+lowers the loop gain, and the divider was moved to keep the level. A 25 uA
+load at 0.4 V now leaves 10 mV of ripple at 3.23 V, and the 4.0 V onset
+settles at 3.24 V with 1 mV.
+
+1.8 Limiter oscillated inside the whole chip
+--------------------------------------------
+The first whole-chip frame at tt with the 2.7 Mohm RO1 still showed a growing
+oscillation of the limiter at about 650 kHz, 15 mV on VRECT. The shunt's
+modulation reached the demodulator through ILIM and the antenna, swung A - B
+by 25 mV and pulled DOUT low 13 us after calibration, so frame counted one
+extra and one missing edge. RO1 was cut again to 1.36 Mohm, and the divider
+moved down by 2% to keep the level near 3.24 V.
+
+1.9 Antenna far above the rail at high current
+----------------------------------------------
+Whenever the bridge carries milliamperes near 3.2 V, the upper switches need
+about 1 V of gate drive, because their source sits 3.2 V above the substrate
+and the body effect lifts the threshold to about 1.1 V. The bootstrap lift is
+held to 0.2 to 0.3 V by leakage in the off half-cycle, so the antenna rises to
+4.1 to 4.7 V during onsets and field steps (rect_clamp, tt), above the 3.3 V
+device limit. At -40 C a field step from 0.4 to 4.0 V drives the antenna to
+5 V and the simulator stops with a time step too small. Not fixed: a switched
+gate drive, which grounds the gate in the off half-cycle and lifts it by a
+full threshold in the on half-cycle, is the next step.
+
+2 Regulator, bias and reset
+===========================
+
+2.1 LDO slewed slowly and overshot
+----------------------------------
+A plain nested Miller amplifier with 5.4 pF in each loop and a 100 nA tail
+left 3.3 dB of gain margin at fast, took 65 us to start and overshot to 1.47 V.
+The tail was halved and the inner capacitor cut to 1.35 pF (phase margin 87
+deg, gain margin 8 dB or more, ldo_loop), with a dead-banded adaptive tail and
+pass-gate pull-down for large signals.
+
+2.2 Bias spread over the corners
+--------------------------------
+With an rhigh resistor the beta multiplier gave 50, 100 and 240 nA per unit at
+slow, tt and fast, because rhigh and the PTAT term move the same way. An rppd
+resistor gives 69, 96 and 137 nA (bias_start).
+
+2.3 BOK rose during the start-up kick
+-------------------------------------
+At a 0.3 us ramp to 3.3 V the bias flag released the LDO while the start-up
+circuit still forced four to seven times the settled current. The first flag
+inverter is now skewed, which holds BOK until the current is within 2.6 times.
+
+2.4 POR comparator dead at low rails
+------------------------------------
+Comparing at 0.6 V starved the PMOS pair's tail below about 1.3 V at slow, and
+a comparator without current read as valid. The comparison moved to 0.3 V
+against VREF06/2, and the output stage was inverted so that a comparator
+without current holds reset.
+
+2.5 Reset released above the regulated rail
+-------------------------------------------
+In one mismatch sample the VDD12 detector released reset above the LDO's
+lowest output, because its small input pair and mirror spread the release
+level from 1.12 to 1.19 V. Their area was quadrupled. release_margin now
+gives at least 14 mV in 20 samples at every corner.
+
+2.6 Open: start-up time and brown-out overshoot
+-----------------------------------------------
+VDD12 takes 23 to 30 us after VRECT passes 1.5 V to reach 1.14 V, because the
+loop crosses over at 7 to 10 kHz. Larger slew boosts, a pre-charge path and a
+smaller outer Miller capacitor were each tried and rejected for overshoot or a
+second operating point. A start path latched off after the first crossing
+starts in 3 to 13 us when loaded but overshoots to 1.4 V at no load. After a
+brown-out to 0.8 V, VDD12 overshoots to 1.40 V at tt, because BOK stays high
+and the saturated amplifier leaves the pass device on as the rail returns.
+
+3 Demodulator and clock
+=======================
+
+3.1 Dip lost to the loading of A
+--------------------------------
+A 1 Mohm R2 pulled A towards B and the pause dip fell to 33 mV. R2 is now ten
+times A's source resistance (3 Mohm against 0.3 Mohm).
+
+3.2 Filter resistors over the corners
+-------------------------------------
+rhigh moves by 0.62 to 1.44 over the corners, which moved the ILIM share and
+tau2 too far. Every signal resistor of the demodulator is rppd.
+
+3.3 ILIM copy saturated
+-----------------------
+A 5.7:1 copy of 23 uA drove A to 3.2 V and the slow-corner dip fell to
+28.6 mV. The copy is 8:1.
+
+3.4 Hysteresis with the wrong sign
+----------------------------------
+Swapped steering outputs gave negative feedback and 1.4 mV of hysteresis. The
+two NOR outputs were exchanged.
+
+3.5 Preset too weak
+-------------------
+The 12 nA hysteresis current could not move Y within the preset pulse. The
+preset now sinks 400 nA from X for about 3 us after CAL falls.
+
+3.6 Search decided wrongly
+--------------------------
+Without hysteresis the comparator could not resolve one or two LSB within one
+slow cycle, and the search ended 8 to 13 mV off. During CAL a 4.4 Mohm link
+from X to Y now caps the first-stage gain near 20, the second stage compares
+against a matched X branch, and the tail and DAC currents were tripled.
+
+3.7 Residual offset after the search
+------------------------------------
+offset at tt over 20 mismatch samples left 2 samples above 3 mV (worst
+3.97 mV), because the comparator's offset in CAL differs from that in normal
+operation by about one LSB. A larger DAC reference diode (16 um, LSB about
+20% smaller) left one sample at 3.50 mV. Removing the half-LSB shift in CAL
+left three samples out, so it was kept.
+
+3.8 Clock Schmitt thresholds and current
+----------------------------------------
+The first Schmitt with lv feedback switched at 1.67 V of LA, lv keepers
+stopped it at slow, and slow edges let the output inverter draw 4.8 uA at
+fast. The cell now has weak hv keepers and a regenerative skewed inverter.
+
+4 Benches
+=========
+
+4.1 Reset never reached the logic
+---------------------------------
+With RSTN low from time zero and no clock, the Verilated logic never saw a
+reset edge, and the trim sat at 0000 rather than mid-scale during the raw
+offset ramps, which then read 17 mV. The offset bench now gives RSTN a short
+high pulse at 2 us, and the reset value of the trim is mid-scale (1000).
+
+4.2 Quiescent bench fed from the antenna
+----------------------------------------
+At 0.2 V against a held 2.0 V rail the bridge's drop lifted the antenna about
+0.9 V above the rail, and the demodulator's PMOS junctions conducted into the
+measured rail (-35 uA). The bench runs at 0.12 V, the field that holds 2.0 V
+at full load.
+
+4.3 Whole-chip CPU time
+-----------------------
+A 128 us frame took 49 minutes of CPU at reltol 1e-4. At 1e-3 the first 25 us
+ran in half the time and moved VRECT by 0.3 mV and VDD12 by 0.05 mV, so the
+whole-chip benches use 1e-3.
