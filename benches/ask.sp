@@ -40,10 +40,7 @@ RTXD   TXD 0 1k
 .control
 set num_threads=1
 save v(clk) v(dout) v(rstn) v(caldone) v(vdd12) v(vrect) v(envs)
-tran 0.5n 128u 0 0.5n uic
-set wr_singlescale
-set wr_vecnames
-wrdata ask.dat v(clk) v(dout) v(rstn) v(caldone) v(vdd12) v(vrect)
+tran 2n 128u 0 0.5n uic
 meas tran vrect_reached avg v(vrect) from=50u to=55u
 meas tran vrect_min min v(vrect) from=55u to=128u
 meas tran field avg v(envs) from=50u to=55u
@@ -51,5 +48,11 @@ let vind_reached = 4.0 * field
 echo "vrect_reached_v = $&vrect_reached"
 echo "vrect_pause_min_v = $&vrect_min"
 echo "vind_reached_v = $&vind_reached"
+
+* the record for the edge count is resampled at 2 ns
+linearize v(clk) v(dout) v(rstn) v(caldone) v(vdd12) v(vrect)
+set wr_singlescale
+set wr_vecnames
+wrdata ask.dat v(clk) v(dout) v(rstn) v(caldone) v(vdd12) v(vrect)
 .endc
 .end

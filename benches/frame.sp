@@ -34,11 +34,14 @@ RTXD   TXD 0 1k
 .control
 set num_threads=1
 save v(clk) v(dout) v(rstn) v(caldone) v(vdd12) v(vrect)
-tran 0.5n 128u 0 0.5n
+tran 2n 128u 0 0.5n
+meas tran vrect_settled avg v(vrect) from=50u to=55u
+echo "vrect_settled_v = $&vrect_settled"
+
+* the record for the edge count is resampled at 2 ns
+linearize v(clk) v(dout) v(rstn) v(caldone) v(vdd12) v(vrect)
 set wr_singlescale
 set wr_vecnames
 wrdata frame.dat v(clk) v(dout) v(rstn) v(caldone) v(vdd12) v(vrect)
-meas tran vrect_settled avg v(vrect) from=50u to=55u
-echo "vrect_settled_v = $&vrect_settled"
 .endc
 .end
