@@ -8,12 +8,14 @@
 
 .param vrect = 2.0
 
-* Servo on the reader's amplitude, capped at the strongest field (4.0 V). The
-* integrator moves 0.05 of full field per us and volt of rail error, and is
-* frozen at 50 us, before the pauses.
-CSRV   SRV 0 1p IC=0.1
-BSRV   0 SRV I = (time < 50u) * 5e-8 * ({vrect} - V(VRECT))
-BLIM   ENVS 0 V = min(1, max(0.02, V(SRV)))
+* Servo on the reader's amplitude, between the weakest (0.2 V) and the
+* strongest field (4.0 V). The field climbs or falls by 0.04 V per us as the
+* rail is below or above vrect, which settles within a few tens of mV of
+* rail in spite of the rail's lag, and it is frozen at 50 us, before the
+* pauses.
+CSRV   SRV 0 1p IC=0.05
+BSRV   0 SRV I = (time < 50u) * 1e-8 * tanh(({vrect} - V(VRECT)) / 0.01)
+BLIM   ENVS 0 V = min(1, max(0.05, V(SRV)))
 VPAU   PAU 0 PWL(0 0 0.5u 0 0.55u 1
 + 55u 1 56u 0.9 64.44u 0.9 65.44u 1
 + 73.88u 1 74.88u 0.9 83.32u 0.9 84.32u 1

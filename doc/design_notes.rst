@@ -211,3 +211,19 @@ at full load.
 A 128 us frame took 49 minutes of CPU at reltol 1e-4. At 1e-3 the first 25 us
 ran in half the time and moved VRECT by 0.3 mV and VDD12 by 0.05 mV, so the
 whole-chip benches use 1e-3.
+
+4.4 ask servo
+-------------
+The first servo, an integrator on the reader's amplitude with no lower bound
+near the field range, wound the field down to 0.08 V and left the rail at 1.2
+to 1.4 V at 1.5 V (ask, whole sign-off run). The second servo slews the field
+at 0.04 V per us between the weakest and the strongest field. It still leaves
+the rail at 1.29 and 1.32 V at fast and slow, and at tt even the weakest field
+holds the rail at 3.22 V, so the 1.5 V case needs a field below 0.2 V and a
+servo that settles. Not fixed.
+
+4.5 Quiescent current below the blocks' sum
+-------------------------------------------
+quiescent reads 2.99 uA at tt (1.90 uA for the control half, 1.09 uA for the
+field half), while the blocks' own benches add up to about 4 uA. The
+difference has not been traced.
