@@ -33,7 +33,7 @@ otherwise, and name the bench and corner that gave them.
      - serious
      - capacitive kick from VRECT into the shunt gate, with the diode MDG as its bleed
      - rect_clamp from onset and from a field step, every corner
-     - met: highest rail 3.242 V (tt), 3.230 V (slow), 3.261 V (fast), rect_clamp at 4.0 V
+     - met at tt (3.242 V) and fast (3.261 V), rect_clamp at 4.0 V; at slow the field-step run stops with a time step too small as the antenna passes 5 V, after the onset had reached 3.230 V
    * - 1.3
      - Knee window: a device-referenced knee spreads from 2.4 to 3.2 V, so the ask servo cannot reach 3.3 V at a low-knee corner
      - serious
@@ -133,7 +133,7 @@ landing.
      - Onsets between 0.2 and 0.85 V raise the rail at under 3 V/us, below the kick, while the precise loop waits for the bias, so the rail can pass 3.3 V
      - the limiter's error amplifier has a resistor tail and needs no bias, so the loop runs as soon as VREF06 does; onsets at 0.2, 0.4, 0.8 and 1.5 V added to rect_clamp (project rows rail_clamp_any_onset and core_stress_limiting)
      - rect_clamp at 0.2, 0.4, 0.8, 1.5 and 4.0 V
-     - fixed for the rail: highest rail 3.240 V (tt), 3.228 V (slow), 3.078 V (fast) over those onsets; device stress still 3.7 to 5.0 V, listed
+     - fixed for the rail at tt and fast (3.240 and 3.243 V over those onsets); at slow the runs at 0.8 and 1.5 V stop at their field step, listed; device stress 3.7 to 5.0 V, listed
    * - 2
      - The comparator can latch low when CAL ends with a residual of either sign, so DOUT falls at CALDONE and misses the first pause
      - the comparator presets high for about 3 us as CAL falls, and CAL falls one slow cycle before CALDONE
@@ -158,4 +158,4 @@ landing.
      - The reset release threshold lies inside the LDO's allowed range, so a part with opposite offsets never releases reset
      - joint budget for the LDO and POR offsets; VDD12 release threshold kept at 1.14 V or above
      - release_margin, 20 mismatch samples a corner (project row reset_release_margin); por_trip
-     - fixed: release_margin at least 18.4 mV (tt, whole run), 14.4 mV (slow) and 20.4 mV (fast, an earlier run of the same cells); VDD12 release threshold 1.151 to 1.159 V (por_trip)
+     - fixed: release_margin at least 18.4 mV over 20 samples at tt, and 14.4 mV (slow) and 20.4 mV (fast) in a run outside CI; VDD12 release threshold 1.151 to 1.159 V (por_trip)

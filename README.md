@@ -36,15 +36,15 @@ A row that is not met is listed in `signoff/pending` with its reason.
 |---|---|---|---|---|---|---|
 | rectifier_efficiency | >= 50 % | 63.5 % | 69.0 % | 61.2 % | rect_eff at 2.0 V, 20 uA | met on the schematic (layout not drawn) |
 | rectifier_efficiency_typical (stretch) | >= 65 % | 63.5 % | | | rect_eff | missed, stretch |
-| rail_clamp | <= 3.3 V | 3.242 V | 3.230 V | 3.261 V | rect_clamp at 4.0 V | met on the schematic (layout not drawn) |
-| limiter_stability | <= 20 mV | 0.8 mV | 1.3 mV | 4.2 mV | rect_clamp at 4.0 V | met on the schematic (layout not drawn) |
+| rail_clamp | <= 3.3 V | 3.242 V | stopped | 3.261 V | rect_clamp at 4.0 V | met at tt and fast on the schematic; at slow the run stops at the field step (3.230 V before that) |
+| limiter_stability | <= 20 mV | 0.8 mV | stopped | 4.2 mV | rect_clamp at 4.0 V | met at tt and fast on the schematic; at slow the run stops at the field step (1.3 mV before that) |
 | regulated_rail_low | >= 1.14 V | 1.188 V | 1.187 V | 1.191 V | ldo_reg | met |
 | regulated_rail_high | <= 1.26 V | 1.211 V | 1.213 V | 1.209 V | ldo_reg | met |
 | regulator_phase_margin | >= 45 deg | 87.2 deg | 87.2 deg | 87.2 deg | ldo_loop, worst of 1.5 and 3.3 V | met |
 | bias_startup_time | <= 5 us | 0.81 us | 0.92 us | 0.79 us | bias_start | met |
 | bias_startup_idle | <= 5 nA | 0.00002 nA | 0.00001 nA | 0.008 nA | bias_start | met |
 | quiescent_current | <= 12 uA | 2.99 uA | | | quiescent | met |
-| comparator_offset | <= 3 mV, 20 samples | 3.50 mV | 2.04 mV | 5.36 mV | offset | missed at tt and fast |
+| comparator_offset | <= 3 mV, 20 samples | 3.50 mV | 2.04 mV | 5.36 mV | offset | missed at tt and fast; one slow sample stopped with a time step too small |
 | comparator_offset_untrimmed (stretch) | <= 15 mV | 5.46 mV | 6.52 mV | 4.71 mV | offset | met, stretch |
 | ready_time | <= 50 us | 45.3 us | 51.1 us | 43.8 us | frame at 0.4 V | missed at slow |
 | function_typical | 0 faults | 8 | | | frame at 0.4 V | missed |
@@ -59,14 +59,14 @@ The project's own rows come from the design review.
 | Row | Limit | tt | slow | fast | Bench | State |
 |---|---|---|---|---|---|---|
 | core_stress_rectifying | <= 3.3 V | 2.97 V | 3.15 V | 3.11 V | rect_eff | met |
-| core_stress_limiting | <= 3.3 V | 4.58 V | 5.01 V | 4.91 V | rect_clamp, 0.2 to 4.0 V | missed |
-| rail_clamp_any_onset | <= 3.3 V | 3.240 V | 3.228 V | 3.243 V | rect_clamp, 0.2 to 1.5 V | met |
+| core_stress_limiting | <= 3.3 V | 4.58 V | 5.01 V | 4.91 V | rect_clamp, 0.2 to 4.0 V | missed; slow is the value before the runs stopped |
+| rail_clamp_any_onset | <= 3.3 V | 3.240 V | stopped | 3.243 V | rect_clamp, 0.2 to 1.5 V | met at tt and fast; at slow the runs at 0.8 and 1.5 V stop at the field step |
 | vdd12_peak_frame | <= 1.32 V | 1.199 V | 1.243 V | 1.260 V | frame at 0.4 V | met |
-| vdd12_peak_onset | <= 1.32 V | 1.204 V | 1.199 V | 1.221 V | onset at 4.0 V, 0 and 20 uA | met (slow at 20 uA had not finished when this was written) |
+| vdd12_peak_onset | <= 1.32 V | 1.204 V | 1.199 V | 1.221 V | onset at 4.0 V, 0 and 20 uA | met |
 | core_stress_onset | <= 3.3 V | 4.50 V | 4.53 V | 4.58 V | onset at 4.0 V, 0 and 20 uA | missed |
 | vdd12_peak_start | <= 1.32 V | 1.221 V | 1.248 V | 1.214 V | ldo_reg start-up ramps | met |
 | reset_falling_rail | >= 1.10 V | 1.225 V | 1.218 V | 1.232 V | por_trip | met |
-| reset_release_margin | >= 0 mV, 20 samples | 18.4 mV | 14.4 mV | 20.4 mV | release_margin | met (slow and fast from an earlier run of the same cells; they had not finished in the whole run when this was written) |
+| reset_release_margin | >= 0 mV, 20 samples | 18.4 mV | | | release_margin | met; a mismatch row runs at tt only |
 
 ## 2 Set-up and use
 
@@ -103,7 +103,7 @@ the CPU time of one run at the typical corner, on one thread of this machine.
 | ldo_loop | 6 | 2 s |
 | bias_start | 3 | 2 s |
 | por_trip | 3 | 16 s |
-| release_margin | 60 (20 samples a corner) | 3 s |
+| release_margin | 20 (samples at tt) | 3 s |
 | offset | 60 (20 samples a corner) | 85 s |
 | quiescent | 1 | 769 s |
 | frame | 3 | 1959 s |
