@@ -49,7 +49,7 @@ A row that is not met is listed in `signoff/pending` with its reason.
 | ready_time | <= 50 us | 45.3 us | 51.1 us | 43.8 us | frame at 0.4 V | missed at slow |
 | function_typical | 0 faults | 8 | | | frame at 0.4 V | missed |
 | function | 0 faults | 8 | 0 | 0 | frame at 0.4 V | missed at tt |
-| ask_decode | 0 errors | 19 at 1.5 V | 4 at 1.5 V | 8 at 1.5 V | ask at 1.5 / 3.3 V | missed; the 3.3 V runs had not finished when this was written |
+| ask_decode | 0 errors | 19 at 1.5 V | 4 at 1.5 V | 8 at 1.5 V, 8 at 3.3 V | ask at 1.5 / 3.3 V | missed; the 3.3 V runs at tt and slow had not finished when this was written |
 | model_efficiency_agreement | <= 3 pp | | | | model_eff | model not built |
 | model_inventory_frame (stretch) | 0 errors | | | | model_frame | model not built |
 | logic_bench, logic_reset, logic slack and routing | | | | | logic benches and flow | not built |
