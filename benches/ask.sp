@@ -10,9 +10,9 @@
 
 * Servo on the reader's amplitude, between the weakest (0.2 V) and the
 * strongest field (4.0 V). The field climbs or falls by 0.04 V per us as the
-* rail is below or above vrect, which settles within a few tens of mV of
-* rail in spite of the rail's lag, and it is frozen at 50 us, before the
-* pauses.
+* rail is below or above vrect, and it is frozen at 50 us, before the pauses.
+* It does not yet settle at 1.5 V: the rail's lag leaves it 0.2 V low at slow
+* and fast, and at tt the weakest field already gives 3.2 V.
 CSRV   SRV 0 1p IC=0.05
 BSRV   0 SRV I = (time < 50u) * 1e-8 * tanh(({vrect} - V(VRECT)) / 0.01)
 BLIM   ENVS 0 V = min(1, max(0.05, V(SRV)))

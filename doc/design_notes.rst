@@ -210,7 +210,9 @@ at full load.
 -----------------------
 A 128 us frame took 49 minutes of CPU at reltol 1e-4. At 1e-3 the first 25 us
 ran in half the time and moved VRECT by 0.3 mV and VDD12 by 0.05 mV, so the
-whole-chip benches use 1e-3.
+whole-chip benches use 1e-3. The frame record written at every time point was
+82 MB and took frame.py six minutes to read, so frame and ask resample their
+records at 2 ns before writing them.
 
 4.4 ask servo
 -------------

@@ -37,7 +37,7 @@ otherwise, and name the bench and corner that gave them.
    * - 1.3
      - Knee window: a device-referenced knee spreads from 2.4 to 3.2 V, so the ask servo cannot reach 3.3 V at a low-knee corner
      - serious
-     - the limiter compares VRECT/5.3 with VREF06; the ask servo is capped at the strongest field
+     - the limiter compares VRECT/5.2 with VREF06; the ask servo is capped at the strongest field
      - rect_clamp; ask at 3.3 V, with the rail reached printed
      - rail held at 3.23 to 3.26 V over the corners (rect_clamp); ask at 3.3 V: see README.md
    * - 1.4
