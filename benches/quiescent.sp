@@ -18,11 +18,11 @@ VENV   ENV 0 PWL(0 0 0.5u 0 0.55u 1)
 XRDR   LA LB ENV reader vind={vind}
 
 * the field half on its own rail, so that nothing it rectifies reaches the control half
-XRF    LA LB VRF VREF06 0 ILIM 0 nartic_rf
+XRF    LA LB VRF VREF06 0 ILIM IBR 0 nartic_rf
 VRF    VRF 0 {vrect}
 
 * control half on the measured rail, VDD12 unloaded
-XCTL   LA LB VR VREF06 ILIM VDD12 RSTN CLK DOUT CALDONE 0 nartic_ctl
+XCTL   LA LB VR VREF06 ILIM IBR VDD12 RSTN CLK DOUT CALDONE 0 nartic_ctl
 VRAIL  VR 0 PWL(0 0 0.3u {vrect})
 XREF   VR VREF06 vref
 CRSTN  RSTN 0 20f
@@ -31,7 +31,7 @@ CDOUT  DOUT 0 20f
 CCDN   CALDONE 0 20f
 
 * a second field half with no field, for its own bias branches
-XRF0   LC LD VR0 VREF06 0 ILIM0 0 nartic_rf
+XRF0   LC LD VR0 VREF06 0 ILIM0 VR0 0 nartic_rf
 VR0    VR0 0 {vrect}
 RLC    LC 0 100meg
 RLD    LD 0 100meg

@@ -15,11 +15,11 @@ XRDR   LA LB ENV reader vind={vind}
 VENV2  ENV2 0 PWL(0 0 0.5u 0 0.55u 1 {tstep} 1 {tstep+1u} {vind/0.4})
 XRDR2  LC LD ENV2 reader vind=0.4
 
-XRF    LA LB VR VREF06 0 ILIM 0 nartic_rf
+XRF    LA LB VR VREF06 0 ILIM VR 0 nartic_rf
 XREF   VR VREF06 vref
 XILIM  ILIM ILIM VR VR sg13_hv_pmos w=2u l=2u ng=1
 
-XRF2   LC LD VR2 VREF062 0 ILIM2 0 nartic_rf
+XRF2   LC LD VR2 VREF062 0 ILIM2 VR2 0 nartic_rf
 XREF2  VR2 VREF062 vref
 XILIM2 ILIM2 ILIM2 VR2 VR2 sg13_hv_pmos w=2u l=2u ng=1
 

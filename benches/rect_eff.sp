@@ -18,7 +18,7 @@ VST    LA LAT 0
 XTANK  LAT LB nartic_tank
 VSA    LA LAR 0
 VSB    LB LBR 0
-XRECT  LAR LBR VR VREF06 ILIM 0 nartic_rect
+XRECT  LAR LBR VR VREF06 ILIM VR 0 nartic_rect
 VSMA   LA LAM 0
 VSMB   LB LBM 0
 XMOD   LAM LBM TXD 0 nartic_mod

@@ -19,6 +19,7 @@ T {C2 1.7 pF: tau 5 us} 1600 -140 0 0 0.2 0.2 {}
 C {ipin.sym} -200 -400 0 0 {name=p1 lab=LA}
 C {ipin.sym} -200 -360 0 0 {name=p2 lab=LB}
 C {iopin.sym} -200 -320 0 0 {name=p3 lab=ILIM}
+C {iopin.sym} -200 -300 0 0 {name=p3b lab=IBR}
 C {iopin.sym} -200 -280 0 0 {name=p4 lab=VRECT}
 C {ipin.sym} -200 -240 0 0 {name=p5 lab=PB}
 C {ipin.sym} -200 -200 0 0 {name=p6 lab=NB}
@@ -79,3 +80,6 @@ C {lab_pin.sym} 1600 -170 0 0 {name=p47 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1760 -200 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1760 -230 0 0 {name=p48 lab=ILIM}
 C {lab_pin.sym} 1760 -170 0 0 {name=p49 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1800 -200 0 0 {name=RBR w=2e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 -230 0 0 {name=p90 lab=VRECT}
+C {lab_pin.sym} 1800 -170 0 0 {name=p91 lab=IBR}

@@ -18,13 +18,15 @@ T {error amplifier, resistor tail so it needs no bias (0.2 uA at 2 V)} 480 740 0
 T {current gain into the shunt gate} 80 1140 0 0 0.2 0.2 {}
 T {kick, 1.35 pF: 1.4 uA per V/us into MDG} 880 1140 0 0 0.2 0.2 {}
 T {hold-down, about 1 uA, against gate pumping by the antenna} 1280 1140 0 0 0.2 0.2 {}
+T {bridge replica 1:100, source held at VRECT by the demodulator} 880 -60 0 0 0.2 0.2 {}
 T {shunt 1000 um, 23 mA peak at Vgs 1 V; replica 1:1000} 80 1540 0 0 0.2 0.2 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=LA}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=LB}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=VRECT}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=VREF06}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=ILIM}
-C {iopin.sym} -400 200 0 0 {name=p6 lab=VSS}
+C {iopin.sym} -400 200 0 0 {name=p7 lab=IBR}
+C {iopin.sym} -400 240 0 0 {name=p6 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=MN1 l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 0 {name=l1 lab=LA}
 C {lab_pin.sym} 80 0 0 0 {name=l2 lab=LB}
@@ -154,3 +156,13 @@ C {lab_pin.sym} 320 1570 0 0 {name=l91 lab=ILIM}
 C {lab_pin.sym} 280 1600 0 0 {name=l92 lab=SG}
 C {lab_pin.sym} 320 1630 0 0 {name=l93 lab=VSS}
 C {lab_pin.sym} 320 1600 0 0 {name=l94 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MNRA l=0.45u w=0.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 0 {name=l99 lab=LA}
+C {lab_pin.sym} 880 0 0 0 {name=l100 lab=GA}
+C {lab_pin.sym} 920 30 0 0 {name=l101 lab=IBR}
+C {lab_pin.sym} 920 0 0 0 {name=l102 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 0 0 0 {name=MNRB l=0.45u w=0.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 -30 0 0 {name=l103 lab=LB}
+C {lab_pin.sym} 1080 0 0 0 {name=l104 lab=GB}
+C {lab_pin.sym} 1120 30 0 0 {name=l105 lab=IBR}
+C {lab_pin.sym} 1120 0 0 0 {name=l106 lab=VSS}

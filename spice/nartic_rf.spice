@@ -3,9 +3,9 @@
 * =============================================================================
 .include nartic_tank.spice
 
-.subckt nartic_rf LA LB VRECT VREF06 TXD ILIM VSS
+.subckt nartic_rf LA LB VRECT VREF06 TXD ILIM IBR VSS
 XTANK  LA LB nartic_tank
-XRECT  LA LB VRECT VREF06 ILIM VSS nartic_rect
+XRECT  LA LB VRECT VREF06 ILIM IBR VSS nartic_rect
 XMOD   LA LB TXD VSS nartic_mod
 
 * storage, 118 x 8.44 pF = 0.996 nF

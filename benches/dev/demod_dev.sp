@@ -50,7 +50,7 @@ RT1    T1S  TRIM1 1k
 RT2    T2S  TRIM2 1k
 RT3    T3S  TRIM3 1k
 
-XDUT   LA LB ILIM VRECT VDD12 PB NB CAL TRIM0 TRIM1 TRIM2 TRIM3 CMP 0 nartic_demod
+XDUT   LA LB ILIM IBR VRECT VDD12 PB NB CAL TRIM0 TRIM1 TRIM2 TRIM3 CMP 0 nartic_demod
 CL     CMP 0 20f
 
 .control
