@@ -6,53 +6,61 @@
 .include vref.sp
 .include ../spice/nartic_rf.spice
 
-.param vind = 4.0
-.param tstep = 30u
+.param vind  = 4.0
+.param tstep = 25u
 
-* field: onset at 0.5 us, or 0.4 V until tstep and then vind
+
+* -----------------------------------------------------------------------------
+* Onset at vind
+* -----------------------------------------------------------------------------
 VENV   ENV 0 PWL(0 0 0.5u 0 0.55u 1)
 XRDR   LA LB ENV reader vind={vind}
-VENV2  ENV2 0 PWL(0 0 0.5u 0 0.55u 1 {tstep} 1 {tstep+1u} {vind/0.4})
-XRDR2  LC LD ENV2 reader vind=0.4
-
 XRF    LA LB VR VREF06 0 ILIM VR 0 nartic_rf
 XREF   VR VREF06 vref
 XILIM  ILIM ILIM VR VR sg13_hv_pmos w=2u l=2u ng=1
 
+* -----------------------------------------------------------------------------
+* Onset at 0.4 V, settled by tstep, then a 1 us step to vind
+* -----------------------------------------------------------------------------
+VENV2  ENV2 0 PWL(0 0 0.5u 0 0.55u 1 {tstep} 1 {tstep+1u} {vind/0.4})
+XRDR2  LC LD ENV2 reader vind=0.4
 XRF2   LC LD VR2 VREF062 0 ILIM2 VR2 0 nartic_rf
 XREF2  VR2 VREF062 vref
 XILIM2 ILIM2 ILIM2 VR2 VR2 sg13_hv_pmos w=2u l=2u ng=1
 
 .control
 set num_threads=1
-save v(vr) v(la) v(lb) v(xrf.xrect.ga) v(xrf.xrect.gb) v(xrf.xrect.vbst) v(vr2) v(lc) v(ld) v(xrf2.xrect.ga) v(xrf2.xrect.gb) v(xrf2.xrect.vbst)
-tran 0.25n 45u 0 0.25n
+save v(vr) v(la) v(lb) v(vr2) v(lc) v(ld) v(vref06) v(vref062) v(ilim) v(ilim2)
++ v(xrf.xrect.ga) v(xrf.xrect.gb) v(xrf.xrect.vbst) v(xrf.xrect.ap) v(xrf.xrect.gp) v(xrf.xrect.tap) v(xrf.xrect.tapd) v(xrf.xrect.csd) v(xrf.xrect.dd)
++ v(xrf.xrect.pbl) v(xrf.xrect.cs) v(xrf.xrect.nm) v(xrf.xrect.o1) v(xrf.xrect.td) v(xrf.xrect.t)
++ v(xrf.xrect.rd4) v(xrf.xrect.pd) v(xrf.xrect.sg) v(xrf.xrect.sk) v(xrf.xrect.sh) v(xrf.xrect.sgh)
++ v(xrf.xrect.xs) v(xrf.xrect.pr) v(xrf.xrect.rl1) v(xrf.xrect.tb) v(xrf.xrect.exp) v(xrf.xrect.rr)
++ v(xrf.xrect.sgf)
++ v(xrf2.xrect.ga) v(xrf2.xrect.gb) v(xrf2.xrect.vbst) v(xrf2.xrect.ap) v(xrf2.xrect.gp) v(xrf2.xrect.tap) v(xrf2.xrect.tapd) v(xrf2.xrect.csd) v(xrf2.xrect.dd)
++ v(xrf2.xrect.pbl) v(xrf2.xrect.cs) v(xrf2.xrect.nm) v(xrf2.xrect.o1) v(xrf2.xrect.td) v(xrf2.xrect.t)
++ v(xrf2.xrect.rd4) v(xrf2.xrect.pd) v(xrf2.xrect.sg) v(xrf2.xrect.sk) v(xrf2.xrect.sh) v(xrf2.xrect.sgh)
++ v(xrf2.xrect.xs) v(xrf2.xrect.pr) v(xrf2.xrect.rl1) v(xrf2.xrect.tb) v(xrf2.xrect.exp) v(xrf2.xrect.rr)
++ v(xrf2.xrect.sgf)
+tran 2n 40u 0 1n
 
-* onset, and step from 0.4 V at 30 us
 meas tran vmax1 max v(vr)
-meas tran rip1 pp v(vr) from=20u to=25u
 meas tran vmax2 max v(vr2)
-meas tran rip2 pp v(vr2) from=40u to=45u
-meas tran vend1 avg v(vr) from=20u to=25u
+meas tran rip1 pp v(vr) from=35u to=40u
+meas tran rip2 pp v(vr2) from=35u to=40u
+meas tran vend1 avg v(vr) from=35u to=40u
+let ant = max(max(v(la), v(lb)), max(v(lc), v(ld)))
+meas tran antenna_max_v max ant
 
-* stress on the core's devices
-let s1 = max(abs(v(la) - v(lb)), abs(v(lc) - v(ld)))
-let s2 = max(abs(v(xrf.xrect.ga) - v(vr)), abs(v(xrf2.xrect.ga) - v(vr2)))
-let s3 = max(abs(v(xrf.xrect.gb) - v(vr)), abs(v(xrf2.xrect.gb) - v(vr2)))
-let s4 = max(abs(v(xrf.xrect.ga) - v(xrf.xrect.vbst)), abs(v(xrf2.xrect.ga) - v(xrf2.xrect.vbst)))
-let s5 = max(abs(v(xrf.xrect.gb) - v(xrf.xrect.vbst)), abs(v(xrf2.xrect.gb) - v(xrf2.xrect.vbst)))
-let s6 = max(abs(v(la) - v(vr)), abs(v(lc) - v(vr2)))
-let s7 = max(abs(v(lb) - v(vr)), abs(v(ld) - v(vr2)))
-let s8 = max(max(abs(v(la)), abs(v(lb))), max(abs(v(lc)), abs(v(ld))))
-let s9 = max(abs(v(xrf.xrect.ga) - v(la)), abs(v(xrf2.xrect.ga) - v(lc)))
-let stress_t = max(max(max(s1, s2), max(s3, s4)), max(max(s5, s6), max(max(s7, s8), s9)))
-meas tran stress max stress_t
-
-let vmax = max(vmax1, vmax2)
-let ripple = 1000 * max(rip1, rip2)
-echo "vrect_max_v = $&vmax"
-echo "ripple_mv = $&ripple"
+let vrect_max_v = max(vmax1, vmax2)
+let ripple_mv = 1000 * max(rip1, rip2)
+echo "vrect_max_v = $&vrect_max_v"
+echo "ripple_mv = $&ripple_mv"
 echo "vrect_end_v = $&vend1"
-echo "stress_v = $&stress"
+
+* the record for the stress script is resampled at 1 ns
+linearize
+set wr_singlescale
+set wr_vecnames
+wrdata rect_clamp.dat all
 .endc
 .end

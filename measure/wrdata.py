@@ -56,8 +56,11 @@ def column(names, data, net):
     matches = [i for i, name in enumerate(names)
                if base_name(name) == net or base_name(name).endswith("." + net)]
     exact = [i for i in matches if base_name(names[i]) == net]
-    if len(exact) == 1:
+    if exact:
         matches = exact
+    # wrdata all repeats the scale as a vector of its own
+    if len(matches) > 1 and all(np.array_equal(data[:, i], data[:, matches[0]]) for i in matches):
+        matches = matches[:1]
     if len(matches) != 1:
         found = "no" if not matches else "more than one"
         raise WrdataError(f"{found} column for {net} among {' '.join(names)}")
