@@ -4,57 +4,99 @@
 * =============================================================================
 .include reader.sp
 .include vref.sp
-.include ../spice/nartic.spice
+.include ../spice/nartic_rf.spice
+.include ../spice/nartic_demod.spice
+.include ../spice/nartic_logic.spice
 
 .param vrect = 2.0
+.param tfreeze = 16u
 
-* Servo on the reader's amplitude, between the weakest (0.2 V) and the
-* strongest field (4.0 V). The field climbs or falls by 0.04 V per us as the
-* rail is below or above vrect, and it is frozen at 50 us, before the pauses.
-* It does not yet settle at 1.5 V: the rail's lag leaves it 0.2 V low at slow
-* and fast, and at tt the weakest field already gives 3.2 V.
-CSRV   SRV 0 1p IC=0.05
-BSRV   0 SRV I = (time < 50u) * 1e-8 * tanh(({vrect} - V(VRECT)) / 0.01)
-BLIM   ENVS 0 V = min(1, max(0.05, V(SRV)))
-VPAU   PAU 0 PWL(0 0 0.5u 0 0.55u 1
-+ 55u 1 56u 0.9 64.44u 0.9 65.44u 1
-+ 73.88u 1 74.88u 0.9 83.32u 0.9 84.32u 1
-+ 92.76u 1 93.76u 0.9 102.2u 0.9 103.2u 1
-+ 111.64u 1 112.64u 0.9 121.08u 0.9 122.08u 1)
-BENV   ENV 0 V = V(ENVS) * V(PAU)
+* -----------------------------------------------------------------------------
+* Reader servo
+* -----------------------------------------------------------------------------
+* The reader's amplitude SRV (1 = the strongest field, 4.0 V) is a PI servo
+* on the rail, free down to no field and capped at the strongest. It starts
+* from a field near the answer and freezes at tfreeze, before the pauses.
+.param srv0 = {vrect > 3 ? 1 : 0.02}
+VTGT   TGT 0 {vrect}
+BERR   ERR 0 V = V(TGT) - V(VRECT)
+CINT   INT 0 1p IC={srv0}
+BINT   0 INT I = (time < {tfreeze}) * 2.3e-8 * V(ERR)
++             * max(V(INT) < 1, V(ERR) < 0) * max(V(INT) > 0, V(ERR) > 0)
+BSRV   SRV 0 V = min(1, max(0, V(INT) + (time < {tfreeze}) * 0.07 * V(ERR)))
+
+* pauses from 18 us, 18.88 us apart
+VPAU   PAU 0 PWL(0 1
++ 18u 1 19u 0.9 27.44u 0.9 28.44u 1
++ 36.88u 1 37.88u 0.9 46.32u 0.9 47.32u 1
++ 55.76u 1 56.76u 0.9 65.2u 0.9 66.2u 1
++ 74.64u 1 75.64u 0.9 84.08u 0.9 85.08u 1)
+BENV   ENV 0 V = V(SRV) * V(PAU)
 XRDR   LA LB ENV reader vind=4.0
 
-XDUT   LA LB VRECT VDD12 VREF06 TXD RSTN CLK DOUT CALDONE 0 nartic
-XREF   VRECT VREF06 vref
+* -----------------------------------------------------------------------------
+* Front end without its regulator
+* -----------------------------------------------------------------------------
+XRF     LA LB VRECT VREF06 TXD ILIM IBR 0 nartic_rf
+XBIAS   VRECT PB NB BOK 0 nartic_bias
+XPOR    VRECT VDD12 VREF06 PB NB RSTN 0 nartic_por
+XCLKX   LA VDD12 CLK 0 nartic_clkx
+XDEMOD  LA LB ILIM IBR VRECT VDD12 PB NB CAL TRIM0 TRIM1 TRIM2 TRIM3 CMP 0 nartic_demod
+XLOGIC  CLK RSTN CMP DOUT CALDONE CAL TRIM0 TRIM1 TRIM2 TRIM3 VDD12 0 nartic_logic
+XREF    VRECT VREF06 vref
+XWPB    PB 0 cparasitic C=30f
+XWNB    NB 0 cparasitic C=30f
+XWREF   VREF06 0 cparasitic C=30f
+
+* VDD12 from the bench, with the regulator's 100 pF and the 20 uA load. The
+* regulator's current, its own 2 uA and the load, is drawn from VRECT by a mirror.
+VDDS   VDDS 0 1.2
+RDDS   VDDS VDD12 1k
+CDD    VDD12 0 100p
+RVDD   VDD12 0 60k
+VLREF  LREF 0 0
+ILREF  LREF LD 22u
+XLD    LD LD 0 0 sg13_hv_nmos w=4u l=2u ng=1
+XLM    VRECT LD 0 0 sg13_hv_nmos w=4u l=2u ng=1
 
 * loads
-RVDD   VDD12 0 60k
 CRSTN  RSTN 0 20f
 CCLK   CLK 0 20f
 CDOUT  DOUT 0 20f
 CCDN   CALDONE 0 20f
 RTXD   TXD 0 1k
 
-* Whole-chip runs use reltol=1e-3. Over the first 25 us of frame at tt it
-* moved VRECT by 0.3 mV and VDD12 by 0.05 mV against 1e-4, at half the CPU time.
+* started settled: the rail at the target, the limiter's level at most, set
+* on the storage capacitor's own node behind its series resistance
+.param vstart = {min(vrect, 2.9)}
+.ic v(VRECT)={vstart} v(xrf.xcs.1)={vstart}
+
 .option reltol=1e-3
 
 .control
 set num_threads=1
-save v(clk) v(dout) v(rstn) v(caldone) v(vdd12) v(vrect) v(envs)
-tran 2n 128u 0 0.5n uic
-meas tran vrect_reached avg v(vrect) from=50u to=55u
-meas tran vrect_min min v(vrect) from=55u to=128u
-meas tran field avg v(envs) from=50u to=55u
-let vind_reached = 4.0 * field
+save v(clk) v(dout) v(rstn) v(caldone) v(vdd12) v(vrect) v(srv) v(tgt) v(la) v(lb) v(vref06) v(ilim) v(ibr)
++ v(xdemod.a) v(xdemod.b) v(xrf.xrect.pd)
++ v(xrf.xrect.ga) v(xrf.xrect.gb) v(xrf.xrect.vbst) v(xrf.xrect.ap) v(xrf.xrect.gp) v(xrf.xrect.tap)
++ v(xrf.xrect.tapd) v(xrf.xrect.csd) v(xrf.xrect.dd)
++ v(xrf.xrect.pbl) v(xrf.xrect.cs) v(xrf.xrect.nm) v(xrf.xrect.o1) v(xrf.xrect.td) v(xrf.xrect.t)
++ v(xrf.xrect.rd4) v(xrf.xrect.sg) v(xrf.xrect.sk) v(xrf.xrect.sh) v(xrf.xrect.sgh)
++ v(xrf.xrect.xs) v(xrf.xrect.pr) v(xrf.xrect.rl1) v(xrf.xrect.tb) v(xrf.xrect.exp) v(xrf.xrect.rr)
++ v(xrf.xrect.sgf)
+tran 2n 89u 0 2n uic
+meas tran vrect_reached avg v(vrect) from=14u to=16u
+meas tran vrect_pause_min_v min v(vrect) from=18u to=89u
+meas tran field avg v(srv) from=14u to=16u
+meas tran target avg v(tgt) from=14u to=16u
+let vind_reached_v = 4.0 * field
+let rail_error_mv = 1000 * abs(vrect_reached - target)
 echo "vrect_reached_v = $&vrect_reached"
-echo "vrect_pause_min_v = $&vrect_min"
-echo "vind_reached_v = $&vind_reached"
+echo "rail_error_mv = $&rail_error_mv"
+echo "vind_reached_v = $&vind_reached_v"
 
-* the record for the edge count is resampled at 2 ns
-linearize v(clk) v(dout) v(rstn) v(caldone) v(vdd12) v(vrect)
+linearize
 set wr_singlescale
 set wr_vecnames
-wrdata ask.dat v(clk) v(dout) v(rstn) v(caldone) v(vdd12) v(vrect)
+wrdata ask.dat all
 .endc
 .end

@@ -8,12 +8,12 @@
 
 .param vind = 0.4
 
-* field: onset at 0.5 us, 10% pauses of 9.44 us with 1 us edges from 55 us
+* field: onset at 0.5 us, 10% pauses of 9.44 us with 1 us edges from 40 us
 VENV   ENV 0 PWL(0 0 0.5u 0 0.55u 1
-+ 55u 1 56u 0.9 64.44u 0.9 65.44u 1
-+ 73.88u 1 74.88u 0.9 83.32u 0.9 84.32u 1
-+ 92.76u 1 93.76u 0.9 102.2u 0.9 103.2u 1
-+ 111.64u 1 112.64u 0.9 121.08u 0.9 122.08u 1)
++ 40u 1 41u 0.9 49.44u 0.9 50.44u 1
++ 58.88u 1 59.88u 0.9 68.32u 0.9 69.32u 1
++ 77.76u 1 78.76u 0.9 87.2u 0.9 88.2u 1
++ 96.64u 1 97.64u 0.9 106.08u 0.9 107.08u 1)
 XRDR   LA LB ENV reader vind={vind}
 
 XDUT   LA LB VRECT VDD12 VREF06 TXD RSTN CLK DOUT CALDONE 0 nartic
@@ -33,15 +33,15 @@ RTXD   TXD 0 1k
 
 .control
 set num_threads=1
-save v(clk) v(dout) v(rstn) v(caldone) v(vdd12) v(vrect)
-tran 2n 128u 0 0.5n
-meas tran vrect_settled avg v(vrect) from=50u to=55u
+save v(clk) v(dout) v(rstn) v(caldone) v(vdd12) v(vrect) v(xdut.xctl.xdemod.a) v(xdut.xctl.xdemod.b) v(xdut.xrf.xrect.pd)
+tran 2n 111.5u 0 2n
+meas tran vrect_settled avg v(vrect) from=35u to=40u
 echo "vrect_settled_v = $&vrect_settled"
 
 * the record for the edge count is resampled at 2 ns
-linearize v(clk) v(dout) v(rstn) v(caldone) v(vdd12) v(vrect)
+linearize
 set wr_singlescale
 set wr_vecnames
-wrdata frame.dat v(clk) v(dout) v(rstn) v(caldone) v(vdd12) v(vrect)
+wrdata frame.dat all
 .endc
 .end

@@ -19,6 +19,7 @@ BOLTZMANN_Q = 8.617333e-5
 CARRIER_HZ  = 13.56e6
 EDGE_WINDOW = 4e-6
 AVERAGE     = 4
+DRIVE_MIN   = 0.35
 
 
 def window_average(time, value, start, stop):
@@ -44,12 +45,13 @@ def edge_dips(time, difference, pauses, window=EDGE_WINDOW):
     return dips
 
 
-def drive_change(time, drive, pauses, temp_c, carrier_hz=CARRIER_HZ, cycles=AVERAGE):
+def drive_change(time, drive, pauses, temp_c, drive_min, carrier_hz=CARRIER_HZ, cycles=AVERAGE):
     """Largest relative change of the limiter's gate drive inside a pause, in %.
 
     drive is the source-gate voltage of the drive mirror's diode. Its change
     over kT/q bounds the relative change of the current, because no MOS has
-    a larger gm/I than in weak inversion with n = 1.
+    a larger gm/I than in weak inversion with n = 1. A pause that starts with
+    the drive under drive_min finds the limiter off, and counts as no change.
     """
     span = cycles / carrier_hz
     thermal = BOLTZMANN_Q * (temp_c + 273.15)
@@ -58,6 +60,8 @@ def drive_change(time, drive, pauses, temp_c, carrier_hz=CARRIER_HZ, cycles=AVER
         if end - start < 2 * span:
             raise ValueError(f"pause {start}:{end} is too short to average")
         before = window_average(time, drive, start - 1e-6, start)
+        if before < drive_min:
+            continue
         t = start
         while t + span <= end:
             change = abs(window_average(time, drive, t, t + span) - before)
@@ -66,7 +70,7 @@ def drive_change(time, drive, pauses, temp_c, carrier_hz=CARRIER_HZ, cycles=AVER
     return 100.0 * (math.exp(worst / thermal) - 1.0)
 
 
-def measure(names, data, pauses, temp_c, drive_net=None, supply_net=None):
+def measure(names, data, pauses, temp_c, drive_net=None, supply_net=None, drive_min=DRIVE_MIN):
     time = wrdata.column(names, data, "time")
     difference = wrdata.column(names, data, "a") - wrdata.column(names, data, "b")
     if not pauses:
@@ -84,7 +88,8 @@ def measure(names, data, pauses, temp_c, drive_net=None, supply_net=None):
     }
     if drive_net is not None:
         drive = wrdata.column(names, data, supply_net) - wrdata.column(names, data, drive_net)
-        result["drive_change_pct"] = drive_change(time, drive, pauses, temp_c)
+        result["drive_change_pct"] = drive_change(time, drive, pauses, temp_c, drive_min)
+        result["limiter_on"] = int(window_average(time, drive, pauses[0][0] - 1e-6, pauses[0][0]) >= drive_min)
     return result
 
 
@@ -104,19 +109,21 @@ def main(argv=None):
     parser.add_argument("--temp-c", type=float, required=True)
     parser.add_argument("--drive", help="gate of the limiter's drive mirror")
     parser.add_argument("--supply", help="source of the drive mirror")
+    parser.add_argument("--drive-min-v", type=float, default=DRIVE_MIN,
+                        help="drive under which the limiter counts as off")
     args = parser.parse_args(argv)
     if (args.drive is None) != (args.supply is None):
         parser.error("--drive and --supply go together")
 
     try:
         names, data = wrdata.read(args.file)
-        result = measure(names, data, args.pause, args.temp_c, args.drive, args.supply)
+        result = measure(names, data, args.pause, args.temp_c, args.drive, args.supply, args.drive_min_v)
     except (OSError, ValueError) as error:
         print(f"pause.py: {error}", file=sys.stderr)
         return 2
 
     for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 

@@ -67,6 +67,14 @@ def test_drive_step_of_one_millivolt():
     assert run(record(drive_step=2e-3))["drive_change_pct"] > 1.9 * expected
 
 
+def test_limiter_off_counts_as_no_change():
+    data = record(drive_step=5e-3)
+    data[:, 4] = data[:, 3] - (data[:, 3] - data[:, 4]) * 0.25
+    result = run(data)
+    assert result["limiter_on"] == 0
+    assert result["drive_change_pct"] == 0
+
+
 def test_pause_outside_the_record_fails():
     with pytest.raises(ValueError):
         pause.measure(NAMES, record(), [(40e-6, 49.44e-6)], 27.0)
