@@ -82,7 +82,7 @@ save v(clk) v(dout) v(rstn) v(caldone) v(vdd12) v(vrect) v(srv) v(tgt) v(la) v(l
 + v(xrf.xrect.pbl) v(xrf.xrect.cs) v(xrf.xrect.nm) v(xrf.xrect.o1) v(xrf.xrect.td) v(xrf.xrect.t)
 + v(xrf.xrect.rd4) v(xrf.xrect.sg) v(xrf.xrect.sk) v(xrf.xrect.sh) v(xrf.xrect.sgh)
 + v(xrf.xrect.xs) v(xrf.xrect.pr) v(xrf.xrect.rl1) v(xrf.xrect.tb) v(xrf.xrect.exp) v(xrf.xrect.rr)
-+ v(xrf.xrect.sgf)
++ v(xrf.xrect.sgf) v(xrf.xrect.vlim) v(xrf.xrect.kb) v(xrf.xrect.kp)
 tran 2n 89u 0 2n uic
 meas tran vrect_reached avg v(vrect) from=14u to=16u
 meas tran vrect_pause_min_v min v(vrect) from=18u to=89u

@@ -33,7 +33,7 @@ RTXD   TXD 0 1k
 
 .control
 set num_threads=1
-save v(clk) v(dout) v(rstn) v(caldone) v(vdd12) v(vrect) v(xdut.xctl.xdemod.a) v(xdut.xctl.xdemod.b) v(xdut.xrf.xrect.pd)
+save v(clk) v(dout) v(rstn) v(caldone) v(vdd12) v(vrect) v(xdut.xctl.xdemod.a) v(xdut.xctl.xdemod.b) v(xdut.xrf.xrect.pd) v(xdut.xrf.xrect.vlim)
 tran 2n 111.5u 0 2n
 meas tran vrect_settled avg v(vrect) from=35u to=40u
 echo "vrect_settled_v = $&vrect_settled"

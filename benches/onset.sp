@@ -36,7 +36,7 @@ save v(vdd12) v(vrect) v(la) v(lb) v(rstn) v(vref06) v(ilim)
 + v(xrf.xrect.pbl) v(xrf.xrect.cs) v(xrf.xrect.nm) v(xrf.xrect.o1) v(xrf.xrect.td) v(xrf.xrect.t)
 + v(xrf.xrect.rd4) v(xrf.xrect.pd) v(xrf.xrect.sg) v(xrf.xrect.sk) v(xrf.xrect.sh) v(xrf.xrect.sgh)
 + v(xrf.xrect.xs) v(xrf.xrect.pr) v(xrf.xrect.rl1) v(xrf.xrect.tb) v(xrf.xrect.exp) v(xrf.xrect.rr)
-+ v(xrf.xrect.sgf)
++ v(xrf.xrect.sgf) v(xrf.xrect.vlim) v(xrf.xrect.kb) v(xrf.xrect.kp)
 tran 2n 20u 0 2n
 meas tran vdd12_peak_v max v(vdd12)
 meas tran vrect_peak_v max v(vrect)

@@ -7,7 +7,7 @@
 .include ../spice/nartic_rf.spice
 
 .param vind  = 4.0
-.param tstep = 25u
+.param tstep = 8u
 
 
 * -----------------------------------------------------------------------------
@@ -20,13 +20,16 @@ XREF   VR VREF06 vref
 XILIM  ILIM ILIM VR VR sg13_hv_pmos w=2u l=2u ng=1
 
 * -----------------------------------------------------------------------------
-* Onset at 0.4 V, settled by tstep, then a 1 us step to vind
+* Settled at 0.4 V, then a 1 us step to vind at tstep
 * -----------------------------------------------------------------------------
+* The rail and the limiter's held drive start near their 0.4 V values, so the
+* field only has to build up the tank before the step.
 VENV2  ENV2 0 PWL(0 0 0.5u 0 0.55u 1 {tstep} 1 {tstep+1u} {vind/0.4})
 XRDR2  LC LD ENV2 reader vind=0.4
 XRF2   LC LD VR2 VREF062 0 ILIM2 VR2 0 nartic_rf
 XREF2  VR2 VREF062 vref
 XILIM2 ILIM2 ILIM2 VR2 VR2 sg13_hv_pmos w=2u l=2u ng=1
+.ic v(VR2)=2.8 v(xrf2.xcs.1)=2.8 v(xrf2.xrect.sgh)=0.6
 
 .control
 set num_threads=1
@@ -35,19 +38,19 @@ save v(vr) v(la) v(lb) v(vr2) v(lc) v(ld) v(vref06) v(vref062) v(ilim) v(ilim2)
 + v(xrf.xrect.pbl) v(xrf.xrect.cs) v(xrf.xrect.nm) v(xrf.xrect.o1) v(xrf.xrect.td) v(xrf.xrect.t)
 + v(xrf.xrect.rd4) v(xrf.xrect.pd) v(xrf.xrect.sg) v(xrf.xrect.sk) v(xrf.xrect.sh) v(xrf.xrect.sgh)
 + v(xrf.xrect.xs) v(xrf.xrect.pr) v(xrf.xrect.rl1) v(xrf.xrect.tb) v(xrf.xrect.exp) v(xrf.xrect.rr)
-+ v(xrf.xrect.sgf)
++ v(xrf.xrect.sgf) v(xrf.xrect.vlim) v(xrf.xrect.kb) v(xrf.xrect.kp)
 + v(xrf2.xrect.ga) v(xrf2.xrect.gb) v(xrf2.xrect.vbst) v(xrf2.xrect.ap) v(xrf2.xrect.gp) v(xrf2.xrect.tap) v(xrf2.xrect.tapd) v(xrf2.xrect.csd) v(xrf2.xrect.dd)
 + v(xrf2.xrect.pbl) v(xrf2.xrect.cs) v(xrf2.xrect.nm) v(xrf2.xrect.o1) v(xrf2.xrect.td) v(xrf2.xrect.t)
 + v(xrf2.xrect.rd4) v(xrf2.xrect.pd) v(xrf2.xrect.sg) v(xrf2.xrect.sk) v(xrf2.xrect.sh) v(xrf2.xrect.sgh)
 + v(xrf2.xrect.xs) v(xrf2.xrect.pr) v(xrf2.xrect.rl1) v(xrf2.xrect.tb) v(xrf2.xrect.exp) v(xrf2.xrect.rr)
-+ v(xrf2.xrect.sgf)
-tran 2n 40u 0 1n
++ v(xrf2.xrect.sgf) v(xrf2.xrect.vlim) v(xrf2.xrect.kb) v(xrf2.xrect.kp)
+tran 2n 20u 0 1n
 
 meas tran vmax1 max v(vr)
 meas tran vmax2 max v(vr2)
-meas tran rip1 pp v(vr) from=35u to=40u
-meas tran rip2 pp v(vr2) from=35u to=40u
-meas tran vend1 avg v(vr) from=35u to=40u
+meas tran rip1 pp v(vr) from=15u to=20u
+meas tran rip2 pp v(vr2) from=15u to=20u
+meas tran vend1 avg v(vr) from=15u to=20u
 let ant = max(max(v(la), v(lb)), max(v(lc), v(ld)))
 meas tran antenna_max_v max ant
 

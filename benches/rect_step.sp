@@ -29,7 +29,7 @@ save v(vr) v(la) v(lb) v(vref06) v(ilim)
 + v(xrf.xrect.pbl) v(xrf.xrect.cs) v(xrf.xrect.nm) v(xrf.xrect.o1) v(xrf.xrect.td) v(xrf.xrect.t)
 + v(xrf.xrect.rd4) v(xrf.xrect.pd) v(xrf.xrect.sg) v(xrf.xrect.sk) v(xrf.xrect.sh) v(xrf.xrect.sgh)
 + v(xrf.xrect.xs) v(xrf.xrect.pr) v(xrf.xrect.rl1) v(xrf.xrect.tb) v(xrf.xrect.exp) v(xrf.xrect.rr)
-+ v(xrf.xrect.sgf) i(vlref)
++ v(xrf.xrect.sgf) v(xrf.xrect.vlim) v(xrf.xrect.kb) v(xrf.xrect.kp) i(vlref)
 tran 2n 50u 0 1n
 
 meas tran iload avg i(vlref) from=20u to=25u
