@@ -1,17 +1,17 @@
-* rect_eff: rectifier efficiency at vrect, 20 uA, searched on vind
+* rect_eff: rectifier efficiency at vrect, 20 uA, searched on the field
 * =============================================================================
-* rect_eff.sp               rectifier efficiency and device stress
+* rect_eff.sp               rectifier efficiency, lift and device stress
 * =============================================================================
 .include reader.sp
 .include vref.sp
 .include ../spice/nartic_tank.spice
 
 .param vrect = 2.0
-.param vind  = 0.1
+.param vtop  = 0.4
 
-* field
-VENV   ENV 0 1
-XRDR   LA LB ENV reader vind={vind}
+* field, scaled by ENV during the search
+VENV   ENV 0 0.3
+XRDR   LA LB ENV reader vind={vtop}
 
 * antenna half, pins through sense sources
 VST    LA LAT 0
@@ -34,59 +34,85 @@ XILIM  ILIM ILIM VR VR sg13_hv_pmos w=2u l=2u ng=1
 
 .control
 set num_threads=1
-save v(la) v(lb) v(vr) i(vrail) i(vsa) i(vsb) i(vsma) i(vsmb) i(vst) v(xrect.ga) v(xrect.gb) v(xrect.sg) v(xrect.vbst)
+save i(vrail) i(vsa) i(vsb) i(vsma) i(vsmb) i(vst) v(ilim) v(la) v(lb) v(vr) v(vref06) v(xrect.cs) v(xrect.ga) v(xrect.gb) v(xrect.ka) v(xrect.kb) v(xrect.nm) v(xrect.o1) v(xrect.pd) v(xrect.pwa) v(xrect.pwb) v(xrect.sg) v(xrect.vbst) v(xrect.vdiv) v(xrect.vlg) v(xrect.vlift) v(xrect.vlr)
 let period = 1/13.56e6
-let tstop = 10e-6
-let tmeas = tstop - 40*period
+let vtop = 0.4
 
-* Illinois search on vind for a net rail current of zero, inside 0.05 to 0.3 V
-let vlo = 0.05
-let vhi = 0.3
+* -----------------------------------------------------------------------------
+* Search on the field
+* -----------------------------------------------------------------------------
+* One transient: the field is stepped through ENV and the run resumed, so the
+* bootstrap and the lift reference settle once. Five bisection steps inside
+* 0.04 to 0.4 V, then four Illinois steps, since the net rail current is flat
+* below the field that reaches the rail and a secant from that side crawls.
+* The first step, at 0.12 V, is near the answer at tt.
+let elo = 0.1
+let ehi = 1
 let flo = 0
 let fhi = 0
+let klo = 0
+let khi = 0
 let side = 0
+let tstop = 0
 let k = 0
-while k < 8
-  if k = 0
-    let vnow = vlo
-  else
-    if k = 1
-      let vnow = vhi
-    else
-      let vnow = vhi - fhi * (vhi - vlo) / (fhi - flo)
+while k < 9
+  let enow = (elo + ehi) / 2
+  if klo + khi = 2
+    if k > 4
+      let enow = ehi - fhi * (ehi - elo) / (fhi - flo)
     end
   end
-  alterparam vind = $&vnow
-  reset
-  tran 0.25n $&tstop 0 0.25n
-  meas tran inet avg i(vrail) from=$&tmeas to=$&tstop
-  let fnow = inet
   if k = 0
-    let flo = fnow
+    let enow = 0.3
   end
-  if k = 1
+  alter venv dc = $&enow
+  if k = 0
+    let tstop = 6e-6
+  else
+    let tstop = tstop + 2e-6 + 20 * period
+  end
+  if k = 8
+    let tstop = tstop + 20 * period
+  end
+  let tmeas = tstop - 20 * period
+  if k = 8
+    let tmeas = tstop - 40 * period
+  end
+  delete all
+  stop when time > $&tstop
+  if k = 0
+    tran 0.25n 60u 0 0.25n
+  else
+    resume
+  end
+  meas tran fnow avg i(vrail) from=$&tmeas to=$&tstop
+  if fnow > 0
+    let ehi = enow
     let fhi = fnow
-  end
-  if k > 1
-    if fnow > 0
-      let vhi = vnow
-      let fhi = fnow
-      if side = 1
+    if side = 1
+      if k > 4
         let flo = flo / 2
       end
-      let side = 1
-    else
-      let vlo = vnow
-      let flo = fnow
-      if side = -1
+    end
+    let side = 1
+    let khi = 1
+  else
+    let elo = enow
+    let flo = fnow
+    if side = -1
+      if k > 4
         let fhi = fhi / 2
       end
-      let side = -1
     end
+    let side = -1
+    let klo = 1
   end
   let k = k + 1
 end
 
+* -----------------------------------------------------------------------------
+* Efficiency in the last window
+* -----------------------------------------------------------------------------
 * Power at the pins: core and modulator from their own pin currents, and the
 * tuning capacitor from the series resistance of the kit's cap_cmim model
 * (55 mohm each, eight in parallel). Its v*i average is left out, because the
@@ -100,45 +126,290 @@ let ptank_w = 0.055 / 8 * itank2_avg
 meas tran inet_final avg i(vrail) from=$&tmeas to=$&tstop
 meas tran vrail avg v(vr) from=$&tmeas to=$&tstop
 
-* stress on the core's devices
-let s1 = abs(v(la) - v(lb))
-let s2 = abs(v(xrect.ga) - v(vr))
-let s3 = abs(v(xrect.ga) - v(la))
-let s4 = abs(v(xrect.gb) - v(lb))
-let s5 = abs(v(xrect.gb) - v(vr))
-let s6 = abs(v(la) - v(vr))
-let s7 = abs(v(lb) - v(vr))
-let s8 = abs(v(xrect.ga) - v(xrect.vbst))
-let s9 = abs(v(xrect.gb) - v(xrect.vbst))
-let s10 = abs(v(la))
-let s11 = abs(v(lb))
-meas tran m1 max s1
-meas tran m2 max s2
-meas tran m3 max s3
-meas tran m4 max s4
-meas tran m5 max s5
-meas tran m6 max s6
-meas tran m7 max s7
-meas tran m8 max s8
-meas tran m9 max s9
-meas tran m10 max s10
-meas tran m11 max s11
-let stress = max(vecmax(m1), vecmax(m2))
-let stress = max(stress, max(m3, m4))
-let stress = max(stress, max(m5, m6))
-let stress = max(stress, max(m7, m8))
-let stress = max(stress, max(m9, m10))
-let stress = max(stress, m11)
+* lift at the conduction peak of LA
+let lift = v(xrect.ga) - v(la)
+meas tran lapk max v(la) from=$&tmeas to=$&tstop
+let lanear = lapk - 2m
+meas tran lift_pk find lift when v(la)=$&lanear rise=1 from=$&tmeas to=$&tstop
+
+* -----------------------------------------------------------------------------
+* Stress on every MOS device of the core
+* -----------------------------------------------------------------------------
+let stress = 0
+let s = abs(v(la) - v(lb))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(lb))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(la))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(xrect.ga) - v(la))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(xrect.ga) - v(vr))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(la) - v(vr))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(xrect.gb) - v(lb))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(xrect.gb) - v(vr))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(lb) - v(vr))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(xrect.pwa) - v(vr))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(la) - v(xrect.pwa))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(xrect.ga) - v(xrect.pwa))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(xrect.pwb) - v(vr))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(lb) - v(xrect.pwb))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(xrect.gb) - v(xrect.pwb))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(xrect.ka) - v(vr))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(xrect.ga) - v(xrect.ka))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(xrect.kb) - v(vr))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(xrect.gb) - v(xrect.kb))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(xrect.ka) - v(lb))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(lb) - v(xrect.vlift))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(xrect.ka) - v(xrect.vlift))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(xrect.kb) - v(la))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(la) - v(xrect.vlift))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(xrect.kb) - v(xrect.vlift))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(xrect.vbst))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(xrect.vlg) - v(xrect.vlr))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(xrect.vlg) - v(vr))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(xrect.vlg) - v(xrect.vlift))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(xrect.vlift) - v(vr))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(xrect.vlr))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(xrect.vlift))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(xrect.nm) - v(xrect.vdiv))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(xrect.cs) - v(xrect.vdiv))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(xrect.cs) - v(xrect.nm))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(xrect.o1) - v(vref06))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(xrect.cs) - v(vref06))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(xrect.cs) - v(xrect.o1))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(xrect.nm))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(xrect.nm) - v(xrect.o1))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(xrect.o1))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(xrect.o1) - v(xrect.pd))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(xrect.pd))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(xrect.pd) - v(vr))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(xrect.pd) - v(xrect.sg))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(xrect.sg) - v(vr))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(xrect.sg))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(xrect.sg) - v(xrect.vbst))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(la) - v(xrect.sg))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(lb) - v(xrect.sg))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(ilim) - v(xrect.sg))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
+let s = abs(v(ilim))
+meas tran m max s from=$&tmeas to=$&tstop
+if m > stress
+  let stress = m
+end
 
 let pout = vrail * (20e-6 + inet_final)
 let pin_w = pcore_w + ptank_w
 let eff = 100 * pout / pin_w
-echo "efficiency_pct = $&eff"
-echo "vind_v = $&vnow"
+let vind = vtop * enow
 let pin_uw = 1e6 * pin_w
 let ptank_uw = 1e6 * ptank_w
+let inet_ua = 1e6 * inet_final
+echo "efficiency_pct = $&eff"
+echo "vind_v = $&vind"
+echo "inet_ua = $&inet_ua"
 echo "pin_uw = $&pin_uw"
 echo "ptank_uw = $&ptank_uw"
+echo "lift_v = $&lift_pk"
 echo "stress_v = $&stress"
 .endc
 .end
