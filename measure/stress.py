@@ -131,6 +131,8 @@ def main(argv=None):
     parser.add_argument("--instance", type=parse_instance, action="append", required=True,
                         metavar="PREFIX:PORT=NET,...", help="hierarchical prefix and port nets, once an instance")
     parser.add_argument("--start-us", type=float, default=0.0)
+    parser.add_argument("--start-from", metavar="COLUMN",
+                        help="take the start time from the first sample of this column instead")
     parser.add_argument("--name", default="stress_v", help="figure name to print")
     args = parser.parse_args(argv)
 
@@ -138,7 +140,10 @@ def main(argv=None):
         with open(args.netlist) as handle:
             ports, found = devices(handle.read(), args.cell)
         names, data = wrdata.read(args.file)
-        peak, device, pair = measure(names, data, ports, found, args.instance, args.start_us * 1e-6)
+        start = args.start_us * 1e-6
+        if args.start_from is not None:
+            start = float(wrdata.column(names, data, args.start_from)[0])
+        peak, device, pair = measure(names, data, ports, found, args.instance, start)
     except (OSError, ValueError) as error:
         print(f"stress.py: {error}", file=sys.stderr)
         return 2

@@ -104,3 +104,14 @@ def test_command_line(tmp_path, wrdata_file, capsys):
     assert "stress_v = 3" in capsys.readouterr().out
     assert stress.main([path, "--netlist", str(netlist), "--cell", "nocell",
                         "--instance", "x1:A=a,B=b,OUT=out,VSS=0"]) == 2
+
+
+def test_start_from_a_column(tmp_path, wrdata_file, capsys):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(CELL)
+    names = NAMES + ["window_start"]
+    path = wrdata_file(names, [[0, 0.5e-6, 1e-6], [0, 5, 1], [0, 0, 0], [0, 0, 0], [0, 0, 0],
+                               [0.6e-6, 0.6e-6, 0.6e-6]])
+    assert stress.main([path, "--netlist", str(netlist), "--cell", "core", "--start-from", "window_start",
+                        "--instance", "x1:A=a,B=b,OUT=out,VSS=0"]) == 0
+    assert "stress_v = 1" in capsys.readouterr().out
