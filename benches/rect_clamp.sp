@@ -7,7 +7,7 @@
 .include ../spice/nartic_rf.spice
 
 .param vind  = 4.0
-.param tstep = 8u
+.param tstep = 3u
 
 
 * -----------------------------------------------------------------------------
@@ -48,13 +48,13 @@ save v(vr) v(la) v(lb) v(vr2) v(lc) v(ld) v(vref06) v(vref062) v(ilim) v(ilim2)
 + v(xrf2.xrect.sgh) v(xrf2.xrect.sh) v(xrf2.xrect.sk) v(xrf2.xrect.t) v(xrf2.xrect.tap) v(xrf2.xrect.tapd)
 + v(xrf2.xrect.tb) v(xrf2.xrect.td) v(xrf2.xrect.vlg) v(xrf2.xrect.vlift) v(xrf2.xrect.vlim) v(xrf2.xrect.vlr)
 + v(xrf2.xrect.xs)
-tran 2n 20u 0 1n uic
+tran 2n 30u 0 1n uic
 
 meas tran vmax1 max v(vr)
 meas tran vmax2 max v(vr2)
-meas tran rip1 pp v(vr) from=15u to=20u
-meas tran rip2 pp v(vr2) from=15u to=20u
-meas tran vend1 avg v(vr) from=15u to=20u
+meas tran rip1 pp v(vr) from=25u to=30u
+meas tran rip2 pp v(vr2) from=25u to=30u
+meas tran vend1 avg v(vr) from=25u to=30u
 let ant = max(max(v(la), v(lb)), max(v(lc), v(ld)))
 meas tran antenna_max_v max ant
 

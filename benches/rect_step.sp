@@ -24,14 +24,14 @@ XLM    VR LD 0 0 sg13_hv_nmos w=4u l=2u ng=1
 
 .control
 set num_threads=1
-save v(vr) v(la) v(lb) v(vref06) v(ilim)i(vlref)
+save v(vr) v(la) v(lb) v(vref06) v(ilim)
 + v(xrf.xrect.ap) v(xrf.xrect.cs) v(xrf.xrect.csd) v(xrf.xrect.dd) v(xrf.xrect.exp) v(xrf.xrect.ga)
 + v(xrf.xrect.gb) v(xrf.xrect.gp) v(xrf.xrect.ka) v(xrf.xrect.kb) v(xrf.xrect.kp) v(xrf.xrect.ktb)
 + v(xrf.xrect.nm) v(xrf.xrect.o1) v(xrf.xrect.pbl) v(xrf.xrect.pd) v(xrf.xrect.pr) v(xrf.xrect.pwa)
 + v(xrf.xrect.pwb) v(xrf.xrect.rd4) v(xrf.xrect.rl1) v(xrf.xrect.rr) v(xrf.xrect.sg) v(xrf.xrect.sgf)
 + v(xrf.xrect.sgh) v(xrf.xrect.sh) v(xrf.xrect.sk) v(xrf.xrect.t) v(xrf.xrect.tap) v(xrf.xrect.tapd)
 + v(xrf.xrect.tb) v(xrf.xrect.td) v(xrf.xrect.vlg) v(xrf.xrect.vlift) v(xrf.xrect.vlim) v(xrf.xrect.vlr)
-+ v(xrf.xrect.xs)
++ v(xrf.xrect.xs) i(vlref)
 tran 2n 50u 0 1n
 
 meas tran iload avg i(vlref) from=20u to=25u

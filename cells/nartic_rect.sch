@@ -206,9 +206,9 @@ T {3 pF: the limiter's own supply, 0.2 V under the peak} 1860 2050 0 0 0.15 0.15
 C {sg13g2_pr/cap_cmim.sym} 1920 2000 0 0 {name=CVL model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1920 1970 0 0 {name=lm25 lab=VLIM}
 C {lab_pin.sym} 1920 2030 0 0 {name=lm26 lab=VSS}
-T {divider: TAP at VREF06 with AP at 2.8 V, the antenna peak near 3.1 V; CFF keeps the divider fast} 80 2140 0 0 0.2 0.2 {}
-T {2.9 Mohm} 40 2310 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 100 2260 0 0 {name=RD1 w=0.5e-6 l=1080e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {divider: TAP at VREF06 with AP at 2.73 V, the antenna peak near 3.05 V; CFF keeps the divider fast} 80 2140 0 0 0.2 0.2 {}
+T {2.8 Mohm} 40 2310 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 100 2260 0 0 {name=RD1 w=0.5e-6 l=1045e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 2230 0 0 {name=lm27 lab=AP}
 C {lab_pin.sym} 100 2290 0 0 {name=lm28 lab=TAPD}
 T {0.66 Mohm: TAPD at VREF06 with AP at 1.7 V} 300 2310 0 0 0.15 0.15 {}
@@ -282,9 +282,9 @@ C {lab_pin.sym} 2460 2490 0 0 {name=lm69 lab=O1}
 C {lab_pin.sym} 2420 2520 0 0 {name=lm70 lab=O1}
 C {lab_pin.sym} 2460 2550 0 0 {name=lm71 lab=VSS}
 C {lab_pin.sym} 2460 2520 0 0 {name=lm72 lab=VSS}
-T {fast clamp: ten times the amplifier's excess current drives the shunt gate} 80 2660 0 0 0.2 0.2 {}
-T {x10 of MOL} 40 2830 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 2780 0 0 {name=MM5 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {fast clamp: twenty times the amplifier's excess current drives the shunt gate} 80 2660 0 0 0.2 0.2 {}
+T {x20 of MOL} 40 2830 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 2780 0 0 {name=MM5 l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 2750 0 0 {name=lm73 lab=PD}
 C {lab_pin.sym} 80 2780 0 0 {name=lm74 lab=O1}
 C {lab_pin.sym} 120 2810 0 0 {name=lm75 lab=VSS}
@@ -382,7 +382,7 @@ C {lab_pin.sym} 860 3300 0 0 {name=lm130 lab=TD}
 C {lab_pin.sym} 900 3330 0 0 {name=lm131 lab=VSS}
 C {lab_pin.sym} 900 3300 0 0 {name=lm132 lab=VSS}
 T {ratchet: charges SGH from the clamp current until the clamp idles} 80 3440 0 0 0.2 0.2 {}
-T {copy of the clamp current} 40 3610 0 0 0.15 0.15 {}
+T {half the clamp current} 40 3610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 3560 0 0 {name=MM5C l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 3530 0 0 {name=lm133 lab=XS}
 C {lab_pin.sym} 80 3560 0 0 {name=lm134 lab=O1}
@@ -477,95 +477,93 @@ C {lab_pin.sym} 1940 3790 0 0 {name=lm191 lab=EXP}
 C {lab_pin.sym} 1900 3820 0 0 {name=lm192 lab=TB}
 C {lab_pin.sym} 1940 3850 0 0 {name=lm193 lab=VSS}
 C {lab_pin.sym} 1940 3820 0 0 {name=lm194 lab=VSS}
-T {deep release: the antenna under 60% of the level clears the hold at once} 80 3960 0 0 0.2 0.2 {}
-T {tail, 1/4 of the main tail} 40 4130 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 4080 0 0 {name=MPDT l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 4050 0 0 {name=lm195 lab=VLIM}
-C {lab_pin.sym} 80 4080 0 0 {name=lm196 lab=PBL}
-C {lab_pin.sym} 120 4110 0 0 {name=lm197 lab=CSD}
-C {lab_pin.sym} 120 4080 0 0 {name=lm198 lab=VLIM}
+T {deep release: the antenna under 60% of the level clears the hold at once; runs from VRECT, which outlasts a collapsed antenna} 80 3960 0 0 0.2 0.2 {}
+T {6 Mohm: 0.12 uA at 2 V, 0.25 uA at 2.8 V} 40 4130 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 100 4080 0 0 {name=RTD w=0.5e-6 l=2200e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 4050 0 0 {name=lm195 lab=VRECT}
+C {lab_pin.sym} 100 4110 0 0 {name=lm196 lab=CSD}
 T {deep pair} 300 4130 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 4080 0 0 {name=MP6 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 4050 0 0 {name=lm199 lab=CSD}
-C {lab_pin.sym} 340 4080 0 0 {name=lm200 lab=TAPD}
-C {lab_pin.sym} 380 4110 0 0 {name=lm201 lab=DD}
-C {lab_pin.sym} 380 4080 0 0 {name=lm202 lab=VLIM}
+C {lab_pin.sym} 380 4050 0 0 {name=lm197 lab=CSD}
+C {lab_pin.sym} 340 4080 0 0 {name=lm198 lab=TAPD}
+C {lab_pin.sym} 380 4110 0 0 {name=lm199 lab=DD}
+C {lab_pin.sym} 380 4080 0 0 {name=lm200 lab=VRECT}
 T {deep pair} 560 4130 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 4080 0 0 {name=MP7 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 4050 0 0 {name=lm203 lab=CSD}
-C {lab_pin.sym} 600 4080 0 0 {name=lm204 lab=VREF06}
-C {lab_pin.sym} 640 4110 0 0 {name=lm205 lab=VSS}
-C {lab_pin.sym} 640 4080 0 0 {name=lm206 lab=VLIM}
+C {lab_pin.sym} 640 4050 0 0 {name=lm201 lab=CSD}
+C {lab_pin.sym} 600 4080 0 0 {name=lm202 lab=VREF06}
+C {lab_pin.sym} 640 4110 0 0 {name=lm203 lab=VSS}
+C {lab_pin.sym} 640 4080 0 0 {name=lm204 lab=VRECT}
 T {deep current} 820 4130 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 880 4080 0 0 {name=MDD l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 900 4050 0 0 {name=lm207 lab=DD}
-C {lab_pin.sym} 860 4080 0 0 {name=lm208 lab=DD}
-C {lab_pin.sym} 900 4110 0 0 {name=lm209 lab=VSS}
-C {lab_pin.sym} 900 4080 0 0 {name=lm210 lab=VSS}
+C {lab_pin.sym} 900 4050 0 0 {name=lm205 lab=DD}
+C {lab_pin.sym} 860 4080 0 0 {name=lm206 lab=DD}
+C {lab_pin.sym} 900 4110 0 0 {name=lm207 lab=VSS}
+C {lab_pin.sym} 900 4080 0 0 {name=lm208 lab=VSS}
 T {x8, empties CH in about 2 us} 1080 4130 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1140 4080 0 0 {name=MDRL l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1160 4050 0 0 {name=lm211 lab=SGH}
-C {lab_pin.sym} 1120 4080 0 0 {name=lm212 lab=DD}
-C {lab_pin.sym} 1160 4110 0 0 {name=lm213 lab=VSS}
-C {lab_pin.sym} 1160 4080 0 0 {name=lm214 lab=VSS}
+C {lab_pin.sym} 1160 4050 0 0 {name=lm209 lab=SGH}
+C {lab_pin.sym} 1120 4080 0 0 {name=lm210 lab=DD}
+C {lab_pin.sym} 1160 4110 0 0 {name=lm211 lab=VSS}
+C {lab_pin.sym} 1160 4080 0 0 {name=lm212 lab=VSS}
 T {release after the window, in proportion to the error} 80 4220 0 0 0.2 0.2 {}
 T {error current} 40 4390 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 4340 0 0 {name=MR4 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 4310 0 0 {name=lm215 lab=RD4}
-C {lab_pin.sym} 80 4340 0 0 {name=lm216 lab=RD4}
-C {lab_pin.sym} 120 4370 0 0 {name=lm217 lab=VSS}
-C {lab_pin.sym} 120 4340 0 0 {name=lm218 lab=VSS}
+C {lab_pin.sym} 120 4310 0 0 {name=lm213 lab=RD4}
+C {lab_pin.sym} 80 4340 0 0 {name=lm214 lab=RD4}
+C {lab_pin.sym} 120 4370 0 0 {name=lm215 lab=VSS}
+C {lab_pin.sym} 120 4340 0 0 {name=lm216 lab=VSS}
 T {release switch} 300 4390 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 4340 0 0 {name=MRL l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 4310 0 0 {name=lm219 lab=SGH}
-C {lab_pin.sym} 340 4340 0 0 {name=lm220 lab=EXP}
-C {lab_pin.sym} 380 4370 0 0 {name=lm221 lab=RR}
-C {lab_pin.sym} 380 4340 0 0 {name=lm222 lab=VSS}
+C {lab_pin.sym} 380 4310 0 0 {name=lm217 lab=SGH}
+C {lab_pin.sym} 340 4340 0 0 {name=lm218 lab=EXP}
+C {lab_pin.sym} 380 4370 0 0 {name=lm219 lab=RR}
+C {lab_pin.sym} 380 4340 0 0 {name=lm220 lab=VSS}
 T {x10 of the error current} 560 4390 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 4340 0 0 {name=MRI l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 4310 0 0 {name=lm223 lab=RR}
-C {lab_pin.sym} 600 4340 0 0 {name=lm224 lab=RD4}
-C {lab_pin.sym} 640 4370 0 0 {name=lm225 lab=VSS}
-C {lab_pin.sym} 640 4340 0 0 {name=lm226 lab=VSS}
+C {lab_pin.sym} 640 4310 0 0 {name=lm221 lab=RR}
+C {lab_pin.sym} 600 4340 0 0 {name=lm222 lab=RD4}
+C {lab_pin.sym} 640 4370 0 0 {name=lm223 lab=VSS}
+C {lab_pin.sym} 640 4340 0 0 {name=lm224 lab=VSS}
 T {shunt 1000 um, 23 mA peak; replica 1:9000 on a filtered gate} 80 4480 0 0 0.2 0.2 {}
 T {symmetric shunt} 40 4650 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 4600 0 0 {name=MSH l=0.45u w=1000u ng=100 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 4570 0 0 {name=lm227 lab=LA}
-C {lab_pin.sym} 80 4600 0 0 {name=lm228 lab=SG}
-C {lab_pin.sym} 120 4630 0 0 {name=lm229 lab=LB}
-C {lab_pin.sym} 120 4600 0 0 {name=lm230 lab=VSS}
+C {lab_pin.sym} 120 4570 0 0 {name=lm225 lab=LA}
+C {lab_pin.sym} 80 4600 0 0 {name=lm226 lab=SG}
+C {lab_pin.sym} 120 4630 0 0 {name=lm227 lab=LB}
+C {lab_pin.sym} 120 4600 0 0 {name=lm228 lab=VSS}
 T {1.1 Mohm} 300 4650 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 360 4600 0 0 {name=RSF w=0.5e-6 l=400e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 360 4570 0 0 {name=lm231 lab=SG}
-C {lab_pin.sym} 360 4630 0 0 {name=lm232 lab=SGF}
+C {lab_pin.sym} 360 4570 0 0 {name=lm229 lab=SG}
+C {lab_pin.sym} 360 4630 0 0 {name=lm230 lab=SGF}
 T {0.15 pF: removes the carrier} 560 4650 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 620 4600 0 0 {name=CSF model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 620 4570 0 0 {name=lm233 lab=SGF}
-C {lab_pin.sym} 620 4630 0 0 {name=lm234 lab=VSS}
+C {lab_pin.sym} 620 4570 0 0 {name=lm231 lab=SGF}
+C {lab_pin.sym} 620 4630 0 0 {name=lm232 lab=VSS}
 T {replica, 2.6 uA at the strongest field} 820 4650 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 880 4600 0 0 {name=MREP l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 900 4570 0 0 {name=lm235 lab=ILIM}
-C {lab_pin.sym} 860 4600 0 0 {name=lm236 lab=SGF}
-C {lab_pin.sym} 900 4630 0 0 {name=lm237 lab=VSS}
-C {lab_pin.sym} 900 4600 0 0 {name=lm238 lab=VSS}
+C {lab_pin.sym} 900 4570 0 0 {name=lm233 lab=ILIM}
+C {lab_pin.sym} 860 4600 0 0 {name=lm234 lab=SGF}
+C {lab_pin.sym} 900 4630 0 0 {name=lm235 lab=VSS}
+C {lab_pin.sym} 900 4600 0 0 {name=lm236 lab=VSS}
 T {wire loads} 80 4740 0 0 0.2 0.2 {}
 T {gate run of the shunt} 40 4910 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 100 4860 0 0 {name=CWS model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 100 4830 0 0 {name=lm239 lab=SG}
-C {lab_pin.sym} 100 4890 0 0 {name=lm240 lab=VSS}
+C {lab_pin.sym} 100 4830 0 0 {name=lm237 lab=SG}
+C {lab_pin.sym} 100 4890 0 0 {name=lm238 lab=VSS}
 T {peak node} 300 4910 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 360 4860 0 0 {name=CWP model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 360 4830 0 0 {name=lm241 lab=AP}
-C {lab_pin.sym} 360 4890 0 0 {name=lm242 lab=VSS}
+C {lab_pin.sym} 360 4830 0 0 {name=lm239 lab=AP}
+C {lab_pin.sym} 360 4890 0 0 {name=lm240 lab=VSS}
 T {limiter supply run} 560 4910 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 620 4860 0 0 {name=CWV model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 620 4830 0 0 {name=lm243 lab=VLIM}
-C {lab_pin.sym} 620 4890 0 0 {name=lm244 lab=VSS}
+C {lab_pin.sym} 620 4830 0 0 {name=lm241 lab=VLIM}
+C {lab_pin.sym} 620 4890 0 0 {name=lm242 lab=VSS}
 T {divider tap} 820 4910 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 880 4860 0 0 {name=CWT model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 880 4830 0 0 {name=lm245 lab=TAP}
-C {lab_pin.sym} 880 4890 0 0 {name=lm246 lab=VSS}
+C {lab_pin.sym} 880 4830 0 0 {name=lm243 lab=TAP}
+C {lab_pin.sym} 880 4890 0 0 {name=lm244 lab=VSS}
 T {deep tap} 1080 4910 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1140 4860 0 0 {name=CWD model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1140 4830 0 0 {name=lm247 lab=TAPD}
-C {lab_pin.sym} 1140 4890 0 0 {name=lm248 lab=VSS}
+C {lab_pin.sym} 1140 4830 0 0 {name=lm245 lab=TAPD}
+C {lab_pin.sym} 1140 4890 0 0 {name=lm246 lab=VSS}
