@@ -1,10 +1,10 @@
-* dcmp_dev: hysteresis, trim span, input short and preset of nartic_dcmp
+* dcmp_dev: thresholds of nartic_dcmp in both modes and the trim span
 * =============================================================================
-* dcmp_dev.sp               comparator hysteresis, trim, short and preset
+* dcmp_dev.sp               comparator thresholds in both modes, trim span
 * =============================================================================
 
-.param vcm=1.0 vofs=0.02 vsw=0 tr=1.6m tcal=12u calh=1 code_a=0 code_b=8 tstop=40u
-.param redge=5n rsrc=1k
+.param vcm=1.0 calh=0 code=8 span=0.04 tramp=100u dofs=0 c0=8 tstep=1n
+.param rsrc=1k
 
 * -----------------------------------------------------------------------------
 * Supplies and bias
@@ -15,28 +15,31 @@ VR     VRECT  0  pwl 0 0 1u {vrect}
 VD     VDD12  0  pwl 0 0 1u {vdd}
 VBS    VBIAS  0  pwl 0 0 1u {vrect}
 XBIAS  VBIAS PB NB BOK 0 nartic_bias
+XWPB   PB 0 cparasitic C=30f
+XWNB   NB 0 cparasitic C=30f
 
 * -----------------------------------------------------------------------------
-* Envelope stand-in
+* Inputs
 * -----------------------------------------------------------------------------
-* The source resistances match the filter nodes of nartic_denv (A about
-* 0.3 Mohm, B about 3 Mohm), so the short is judged against real impedances.
-BA     AS 0  v = {vcm} + {vofs}*(time < {tcal}) + {vsw}*(1 - abs(2*time/{tr} - 1)*2)
-VB     BS 0  {vcm}
-RA     AS A  300k
-RB     BS B  3meg
-CA     A  0  3.3p
-CB     B  0  1.7p
+* A - B starts high, falls through the threshold and rises again, on top of
+* dofs. The sources are stiff enough (1 kohm) to hold A - B across the closed
+* CAL short, so the threshold of the CAL mode can be read as well.
+BDIF   DIF 0 v = {span}*(2*abs(max(0, min(2, (time - 4u)/{tramp})) - 1) - 1)
+BA     AS 0  v = {vcm} + 0.5*(v(DIF) + {dofs})
+BB     BS 0  v = {vcm} - 0.5*(v(DIF) + {dofs})
+RA     AS A  {rsrc}
+RB     BS B  {rsrc}
 
 * -----------------------------------------------------------------------------
 * Logic inputs
 * -----------------------------------------------------------------------------
+* The trim steps from c0 to code at tstep.
 .func bit(c, k) {floor(c/2**k) - 2*floor(c/2**(k+1))}
-VCAL   CALS  0 pwl 0 0 3u 0 {3u+redge} {calh*vdd} {tcal} {calh*vdd} {tcal+redge} 0
-VT0    T0S   0 pwl 0 {vdd*bit(code_a,0)} {tcal} {vdd*bit(code_a,0)} {tcal+redge} {vdd*bit(code_b,0)}
-VT1    T1S   0 pwl 0 {vdd*bit(code_a,1)} {tcal} {vdd*bit(code_a,1)} {tcal+redge} {vdd*bit(code_b,1)}
-VT2    T2S   0 pwl 0 {vdd*bit(code_a,2)} {tcal} {vdd*bit(code_a,2)} {tcal+redge} {vdd*bit(code_b,2)}
-VT3    T3S   0 pwl 0 {vdd*bit(code_a,3)} {tcal} {vdd*bit(code_a,3)} {tcal+redge} {vdd*bit(code_b,3)}
+VCAL   CALS  0 {calh*vdd}
+VT0    T0S   0 pwl 0 {vdd*bit(c0,0)} {tstep} {vdd*bit(c0,0)} {tstep+5n} {vdd*bit(code,0)}
+VT1    T1S   0 pwl 0 {vdd*bit(c0,1)} {tstep} {vdd*bit(c0,1)} {tstep+5n} {vdd*bit(code,1)}
+VT2    T2S   0 pwl 0 {vdd*bit(c0,2)} {tstep} {vdd*bit(c0,2)} {tstep+5n} {vdd*bit(code,2)}
+VT3    T3S   0 pwl 0 {vdd*bit(c0,3)} {tstep} {vdd*bit(c0,3)} {tstep+5n} {vdd*bit(code,3)}
 RCAL   CALS  CAL   {rsrc}
 RT0    T0S   TRIM0 {rsrc}
 RT1    T1S   TRIM1 {rsrc}
@@ -50,81 +53,77 @@ CL     CMP 0 20f
 set num_threads=1
 save v(A) v(B) v(CMP) i(VR) i(VD)
 
-* short and preset: CAL high at code 0 with A 20 mV above B, then CAL low at code 8
-* at 12 us
-tran 20n 40u
-let vdiff = v(A) - v(B)
-meas tran short_diff find vdiff at=11u
-meas tran cmp_cal find v(CMP) at=11u
-meas tran cmp_preset min v(CMP) from=20u to=40u
-meas tran ivr avg i(VR) from=20u to=40u
-meas tran ivd avg i(VD) from=20u to=40u
-let short_uv = 1e6*abs(short_diff)
-let idle_vrect_na = -1e9*ivr
-let idle_vdd12_na = -1e9*ivd
-echo "short_uv = $&short_uv"
-echo "cmp_during_cal_v = $&cmp_cal"
-echo "cmp_after_preset_v = $&cmp_preset"
-echo "idle_vrect_na = $&idle_vrect_na"
-echo "idle_vdd12_na = $&idle_vdd12_na"
-
-* slow ramps of A - B, up and down, at codes 8, 0 and 15
-alterparam calh=0
-alterparam vofs=0
-alterparam vsw=0.04
-alterparam tcal=4u
-alterparam code_a=8
-alterparam code_b=8
-reset
-tran 100n 1.6m
-meas tran tup when v(CMP)=0.6 rise=1 td=10u
-meas tran tdn when v(CMP)=0.6 fall=1 td=802u
-let vdiff = v(A) - v(B)
-meas tran vup find vdiff at=tup
-meas tran vdn find vdiff at=tdn
-let mid = 500*(vup + vdn)
-set mid8 = $&mid
-let hysteresis_mv = 1000*(vup - vdn)
-echo "hysteresis_mv = $&hysteresis_mv"
-
-alterparam calh=0
-alterparam vofs=0
-alterparam vsw=0.04
-alterparam tcal=4u
-alterparam code_a=0
-alterparam code_b=0
-reset
-tran 100n 1.6m
-meas tran tup when v(CMP)=0.6 rise=1 td=10u
-meas tran tdn when v(CMP)=0.6 fall=1 td=802u
-let vdiff = v(A) - v(B)
-meas tran vup find vdiff at=tup
-meas tran vdn find vdiff at=tdn
-let mid = 500*(vup + vdn)
-set mid0 = $&mid
-
-alterparam calh=0
-alterparam vofs=0
-alterparam vsw=0.04
-alterparam tcal=4u
-alterparam code_a=15
-alterparam code_b=15
-reset
-tran 100n 1.6m
-meas tran tup when v(CMP)=0.6 rise=1 td=10u
-meas tran tdn when v(CMP)=0.6 fall=1 td=802u
-let vdiff = v(A) - v(B)
-meas tran vup find vdiff at=tup
-meas tran vdn find vdiff at=tdn
-let mid = 500*(vup + vdn)
-set mid15 = $&mid
-
-let trim_code0_mv = $mid8 - $mid0
-let trim_code15_mv = $mid8 - $mid15
-let lsb_mv = (trim_code15_mv - trim_code0_mv)/15
-echo "offset_code8_mv = $mid8"
-echo "trim_code0_mv = $&trim_code0_mv"
-echo "trim_code15_mv = $&trim_code15_mv"
+* thresholds at codes 8, 0 and 15 on slow ramps, then CAL mode at code 8, then
+* both modes at code 8 on ramps five times as fast
+set modes = ( 0 0 0 1 0 1 )
+set codes = ( 8 0 15 8 8 8 )
+set ramps = ( 100e-6 100e-6 100e-6 100e-6 12.5e-6 12.5e-6 )
+set spans = ( 0.04 0.04 0.04 0.04 0.025 0.025 )
+let run = 1
+while run <= 6
+  set k = "$&run"
+  alterparam calh = $modes[$k]
+  alterparam code = $codes[$k]
+  alterparam c0 = $codes[$k]
+  alterparam tramp = $ramps[$k]
+  alterparam span = $spans[$k]
+  reset
+  let tstop = 6e-6 + 2*$ramps[$k]
+  let tmid = 4e-6 + $ramps[$k]
+  tran 20n $&tstop 0 50n
+  let vdiff = v(A) - v(B)
+  meas tran tdn when v(CMP)=0.6 fall=1 td=3u
+  meas tran tup when v(CMP)=0.6 rise=1 td=$&tmid
+  meas tran vdn find vdiff at=tdn
+  meas tran vup find vdiff at=tup
+  let tidle = tstop - 2e-6
+  meas tran ivr avg i(VR) from=$&tidle to=$&tstop
+  meas tran ivd avg i(VD) from=$&tidle to=$&tstop
+  let mid = 500*(vup + vdn)
+  let hys = 1000*(vup - vdn)
+  let ivr_na = -1e9*ivr
+  let ivd_na = -1e9*ivd
+  echo "run $k mode $modes[$k] code $codes[$k] ramp $ramps[$k]: mid_mv = $&mid hyst_mv = $&hys ivrect_na = $&ivr_na ivdd12_na = $&ivd_na"
+  set mid{$k} = "$&mid"
+  set hys{$k} = "$&hys"
+  let run = run + 1
+end
+let lsb_mv = ($mid2 - $mid3)/15
+let span_lo_mv = $mid1 - $mid3
+let span_hi_mv = $mid2 - $mid1
+let cal_shift_mv = $mid4 - $mid1
+let rate_shift_mv = $mid5 - $mid1
+let rate_shift_cal_mv = $mid6 - $mid4
+echo "offset_code8_mv = $mid1"
+echo "hysteresis_mv = $hys1"
+echo "hysteresis_fast_ramp_mv = $hys5"
 echo "lsb_mv = $&lsb_mv"
+echo "span_lo_mv = $&span_lo_mv"
+echo "span_hi_mv = $&span_hi_mv"
+echo "cal_shift_mv = $&cal_shift_mv"
+echo "rate_shift_mv = $&rate_shift_mv"
+echo "rate_shift_cal_mv = $&rate_shift_cal_mv"
+
+* trial decisions in CAL: the trim steps at 10 us from code 0 or 15 to code 8,
+* with the inputs half an LSB past the threshold of CAL at code 8, so that the
+* comparator must cross over
+alterparam calh = 1
+alterparam code = 8
+alterparam span = 0
+alterparam tstep = 10u
+foreach c 0 15
+  if $c = 0
+    let ofs = 1e-3*($mid4 + lsb_mv/2)
+  else
+    let ofs = 1e-3*($mid4 - lsb_mv/2)
+  end
+  alterparam c0 = $c
+  alterparam dofs = $&ofs
+  reset
+  tran 10n 14u 0 20n
+  meas tran tx when v(CMP)=0.6 cross=1 td=10u
+  let decision_us = 1e6*(tx - 10e-6)
+  echo "decision_from_code{$c}_us = $&decision_us"
+end
 .endc
 .end
