@@ -10,13 +10,13 @@ T {8u/1u; n-wells on E, so no junction rectifies from the antenna pins into VREC
 T {one NB unit, 100 nA replica bias drawn from E} 0 -140 0 0 0.2 0.2 {}
 T {1 pF hold, about 40 mV ripple at 27 MHz} 560 -140 0 0 0.2 0.2 {}
 T {ILIM termination: the held shunt leaves ILIM flat through a pause, so its replica no longer feeds A} 840 -540 0 0 0.2 0.2 {}
-T {bridge replica input: M6 sits one matched Vsg below VRECT on 25 nA (M7, a quarter NB unit); common gate M8 is 8 x M6, so IBR meets VRECT at 0.2 uA and stays within 40 mV of it from 0.05 to 0.6 uA; its n-well is on IBR to match M6} 1000 -500 0 0 0.2 0.2 {}
+T {bridge replica input: M6 sits one matched Vsg below VRECT on 25 nA (M7, a quarter NB unit); common gate M8 is 8 x M6, so IBR meets VRECT near 0.2 uA and stays within 41 mV of it from 0.05 to 0.6 uA at 27 C; its n-well is on IBR to match M6} 1000 -500 0 0 0.2 0.2 {}
 T {C3 1.1 pF to VRECT: M8 passes the average of the carrier pulses} 1160 -140 0 0 0.2 0.2 {}
-T {divider 0.4 of E, 0.4 Mohm Thevenin: RE 1.0 Mohm, RS 0.67 Mohm rppd} 1400 -460 0 0 0.2 0.2 {}
-T {RI 1.1 Mohm: the replica current sees 1.5 Mohm to VSS, 0.3 V on A at 0.2 uA} 1560 -420 0 0 0.2 0.2 {}
-T {C4 0.67 pF: tau 1 us with 1.5 Mohm} 1560 -140 0 0 0.2 0.2 {}
+T {divider 0.4 of E, 0.4 Mohm Thevenin: R1 1.0 Mohm, R2 0.67 Mohm rppd} 1400 -460 0 0 0.2 0.2 {}
+T {R3 1.1 Mohm: the replica current sees 1.5 Mohm to VSS, 0.3 V on A at 0.2 uA} 1560 -420 0 0 0.2 0.2 {}
+T {C4 0.22 pF: with the own capacitance of R3 and R4, tau 1.9 us} 1560 -140 0 0 0.2 0.2 {}
 T {R4 7.5 Mohm, five times the source of A, so B loads A by a sixth} 1760 -460 0 0 0.2 0.2 {}
-T {C5 0.67 pF: tau2 5 us} 1760 -140 0 0 0.2 0.2 {}
+T {C5 0.67 pF: tau2 about 10 us with the own 0.7 pF of R4. The replica current recovers within a pause at 105 C, and B must not follow that notch} 1760 -140 0 0 0.2 0.2 {}
 T {wire loads} 1920 -140 0 0 0.2 0.2 {}
 C {ipin.sym} -200 -400 0 0 {name=p1 lab=LA}
 C {ipin.sym} -200 -360 0 0 {name=p2 lab=LB}
@@ -86,7 +86,7 @@ C {lab_pin.sym} 1400 -170 0 0 {name=l52 lab=VSS}
 C {sg13g2_pr/rppd.sym} 1560 -380 0 0 {name=R3 w=0.5e-6 l=2115e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 -410 0 0 {name=l53 lab=AE}
 C {lab_pin.sym} 1560 -350 0 0 {name=l54 lab=A}
-C {sg13g2_pr/cap_cmim.sym} 1560 -200 0 0 {name=C4 model=cap_cmim w=21.1e-6 l=21.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1560 -200 0 0 {name=C4 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 -230 0 0 {name=l55 lab=A}
 C {lab_pin.sym} 1560 -170 0 0 {name=l56 lab=VSS}
 C {sg13g2_pr/rppd.sym} 1760 -380 0 0 {name=R4 w=0.5e-6 l=14423e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}

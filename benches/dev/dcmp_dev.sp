@@ -106,24 +106,32 @@ echo "rate_shift_cal_mv = $&rate_shift_cal_mv"
 
 * trial decisions in CAL: the trim steps at 10 us from code 0 or 15 to code 8,
 * with the inputs half an LSB past the threshold of CAL at code 8, so that the
-* comparator must cross over
-alterparam calh = 1
-alterparam code = 8
-alterparam span = 0
-alterparam tstep = 10u
-foreach c 0 15
-  if $c = 0
-    let ofs = 1e-3*($mid4 + lsb_mv/2)
-  else
-    let ofs = 1e-3*($mid4 - lsb_mv/2)
-  end
-  alterparam c0 = $c
+* comparator must cross over. The sources drop to 10 ohm, so that the closed
+* short takes nothing off the overdrive.
+set lsb = "$&lsb_mv"
+set starts = ( 0 15 )
+set signs = ( 1 -1 )
+let run = 1
+while run <= 2
+  set k = "$&run"
+  let ofs = 1e-3*($mid4 + $signs[$k]*$lsb/2)
+  alterparam calh = 1
+  alterparam code = 8
+  alterparam span = 0
+  alterparam tstep = 10u
+  alterparam c0 = $starts[$k]
   alterparam dofs = $&ofs
+  alterparam rsrc = 10
   reset
   tran 10n 14u 0 20n
-  meas tran tx when v(CMP)=0.6 cross=1 td=10u
+  let vdiff = v(A) - v(B)
+  meas tran vnode find vdiff at=13.9u
+  meas tran tx when v(CMP)=0.6 cross=last
   let decision_us = 1e6*(tx - 10e-6)
-  echo "decision_from_code{$c}_us = $&decision_us"
+  let overdrive_mv = abs(1e3*vnode - $mid4)
+  echo "overdrive_from_code$starts[$k]_mv = $&overdrive_mv"
+  echo "decision_from_code$starts[$k]_us = $&decision_us"
+  let run = run + 1
 end
 .endc
 .end

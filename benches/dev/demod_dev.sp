@@ -36,10 +36,10 @@ RLA    LA0 LA 1k
 RLB    LB0 LB 1k
 
 * The replica delivers pulses at twice the carrier, a third of each half
-* cycle wide, and loses 10 nA for every millivolt that IBR rises above VRECT,
-* as the 1/100 copies of the upper switches do near 1 mA.
+* cycle wide. Their charge falls e-fold for every 73 mV that IBR rises above
+* VRECT, as nartic_rect gives at 2.0 V and 25 uA at tt.
 BIBR   VRI IBR i = {ibr0}*(1 - {idrop}*v(EN))*3*(abs(sin(2*pi*{f}*time)) > 0.866)*(time > 2u)
-+              - (v(IBR) - v(VRECT))/100k
++              * exp(-(v(IBR) - v(VRECT))/0.073)
 
 * -----------------------------------------------------------------------------
 * Logic inputs

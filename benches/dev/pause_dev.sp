@@ -109,11 +109,16 @@ meas tran idem avg i(vsr) from=40u to=45u
 meas tran ila avg i(vsa) from=40u to=45u
 meas tran ilb avg i(vsb) from=40u to=45u
 
-* dips at both edges of both pauses, and the comparator's delays
+* dips at both edges of both pauses, the comparator's delays, and the worst
+* A - B from 4 us after each edge to the next edge, where it must not turn back
 meas tran lead1 min d from=45u to=56.44u
 meas tran trail1 max d from=55.44u to=63.88u
 meas tran lead2 min d from=63.88u to=75.32u
 meas tran trail2 max d from=74.32u to=85u
+meas tran hold1 max d from=49u to=55.44u
+meas tran keep1 min d from=59.44u to=63.88u
+meas tran hold2 max d from=67.88u to=74.32u
+meas tran keep2 min d from=78.32u to=85u
 meas tran tf1 when v(cmp)=0.6 fall=1 td=40u
 meas tran tr1 when v(cmp)=0.6 rise=1 td=40u
 meas tran tf2 when v(cmp)=0.6 fall=2 td=40u
@@ -132,6 +137,23 @@ let dip_lead1_mv = -1e3 * lead1
 let dip_trail1_mv = 1e3 * trail1
 let dip_lead2_mv = -1e3 * lead2
 let dip_trail2_mv = 1e3 * trail2
+let hold_lead1_mv = 1e3 * hold1
+let hold_trail1_mv = 1e3 * keep1
+let hold_lead2_mv = 1e3 * hold2
+let hold_trail2_mv = 1e3 * keep2
+
+* edges of CMP from 40 us on, counted by crossings; two pauses give 4
+let cmp_edges = 0
+let tlast = 40e-6
+let k = 1
+while k <= 8
+  meas tran tcross when v(cmp)=0.6 cross=$&k td=40u
+  if tcross > tlast
+    let cmp_edges = k
+    let tlast = tcross
+  end
+  let k = k + 1
+end
 let fall1_us = 1e6 * (tf1 - t1)
 let rise1_us = 1e6 * (tr1 - t1e)
 let fall2_us = 1e6 * (tf2 - t2)
@@ -153,6 +175,11 @@ echo "dip_lead1_mv = $&dip_lead1_mv"
 echo "dip_trail1_mv = $&dip_trail1_mv"
 echo "dip_lead2_mv = $&dip_lead2_mv"
 echo "dip_trail2_mv = $&dip_trail2_mv"
+echo "hold_lead1_mv = $&hold_lead1_mv"
+echo "hold_trail1_mv = $&hold_trail1_mv"
+echo "hold_lead2_mv = $&hold_lead2_mv"
+echo "hold_trail2_mv = $&hold_trail2_mv"
+echo "cmp_edges = $&cmp_edges"
 echo "fall1_us = $&fall1_us"
 echo "rise1_us = $&rise1_us"
 echo "fall2_us = $&fall2_us"
