@@ -37,13 +37,13 @@ VDIF   DIF 0 PWL(0 {span} {t1} {span} {t2} {-span} {t3} {span} {t3+2u} 0
 + {thold} 0 {t4} {-span} {t5} {span})
 BA     AS 0 V = {vcm} + V(DIF)
 VB     BS 0 {vcm}
-RA     AS A 1.2meg
-RB     BS B 7.2meg
-CA     A 0 0.83p
-CB     B 0 0.75p
+RA     AS A 1.5meg
+RB     BS B 9meg
+CA     A 0 1.27p
+CB     B 0 1.2p
 
 * The filter nodes are brought to their sources in the first 2 us, since B
-* would take 25 us to settle from 0 V.
+* would take 50 us to settle from 0 V.
 BPA    A AS I = (time < 2u) * (V(A) - V(AS)) / 10k
 BPB    B BS I = (time < 2u) * (V(B) - V(BS)) / 10k
 
