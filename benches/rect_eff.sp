@@ -35,7 +35,7 @@ XILIM  ILIM ILIM VR VR sg13_hv_pmos w=2u l=2u ng=1
 .control
 set num_threads=1
 save i(vrail) i(vsa) i(vsb) i(vsma) i(vsmb) i(vst) v(ilim) v(la) v(lb) v(vr) v(vref06)
-+ v(xrect.ap) v(xrect.cs) v(xrect.csd) v(xrect.dd) v(xrect.exp) v(xrect.ga)
++ v(xrect.ap) v(xrect.cs) v(xrect.csd) v(xrect.csw) v(xrect.dd) v(xrect.exp) v(xrect.ga)
 + v(xrect.gb) v(xrect.gp) v(xrect.ka) v(xrect.kb) v(xrect.kp) v(xrect.ktb)
 + v(xrect.nm) v(xrect.o1) v(xrect.pbl) v(xrect.pd) v(xrect.pr) v(xrect.pwa)
 + v(xrect.pwb) v(xrect.rd4) v(xrect.rl1) v(xrect.rr) v(xrect.sg) v(xrect.sgf)

@@ -25,7 +25,7 @@ XLM    VR LD 0 0 sg13_hv_nmos w=4u l=2u ng=1
 .control
 set num_threads=1
 save v(vr) v(la) v(lb) v(vref06) v(ilim)
-+ v(xrf.xrect.ap) v(xrf.xrect.cs) v(xrf.xrect.csd) v(xrf.xrect.dd) v(xrf.xrect.exp) v(xrf.xrect.ga)
++ v(xrf.xrect.ap) v(xrf.xrect.cs) v(xrf.xrect.csd) v(xrf.xrect.csw) v(xrf.xrect.dd) v(xrf.xrect.exp) v(xrf.xrect.ga)
 + v(xrf.xrect.gb) v(xrf.xrect.gp) v(xrf.xrect.ka) v(xrf.xrect.kb) v(xrf.xrect.kp) v(xrf.xrect.ktb)
 + v(xrf.xrect.nm) v(xrf.xrect.o1) v(xrf.xrect.pbl) v(xrf.xrect.pd) v(xrf.xrect.pr) v(xrf.xrect.pwa)
 + v(xrf.xrect.pwb) v(xrf.xrect.rd4) v(xrf.xrect.rl1) v(xrf.xrect.rr) v(xrf.xrect.sg) v(xrf.xrect.sgf)

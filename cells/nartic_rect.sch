@@ -223,347 +223,360 @@ T {0.1 pF, divider zero near 0.5 MHz} 820 2310 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 880 2260 0 0 {name=CFF model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 880 2230 0 0 {name=lm33 lab=AP}
 C {lab_pin.sym} 880 2290 0 0 {name=lm34 lab=TAP}
-T {input quad, tail through RT: about 1 uA at the level; PBL biases the rest} 80 2400 0 0 0.2 0.2 {}
-T {tail diode, reference for PBL} 40 2570 0 0 0.15 0.15 {}
+T {input pair, tail from VLIM through RT; PBL biases the ratchet} 80 2400 0 0 0.2 0.2 {}
+T {bias diode, reference for PBL} 40 2570 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 2520 0 0 {name=MPB l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 2490 0 0 {name=lm35 lab=VLIM}
 C {lab_pin.sym} 80 2520 0 0 {name=lm36 lab=PBL}
 C {lab_pin.sym} 120 2550 0 0 {name=lm37 lab=PBL}
 C {lab_pin.sym} 120 2520 0 0 {name=lm38 lab=VLIM}
-T {0.41 Mohm} 300 2570 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 360 2520 0 0 {name=RT w=0.5e-6 l=150e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {2.7 Mohm, 0.7 uA at the level} 300 2570 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 360 2520 0 0 {name=RPB w=0.5e-6 l=1000e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 2490 0 0 {name=lm39 lab=PBL}
-C {lab_pin.sym} 360 2550 0 0 {name=lm40 lab=CS}
-T {pair, weak inversion} 560 2570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 2520 0 0 {name=MP1 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 2490 0 0 {name=lm41 lab=CS}
-C {lab_pin.sym} 600 2520 0 0 {name=lm42 lab=TAP}
-C {lab_pin.sym} 640 2550 0 0 {name=lm43 lab=NM}
-C {lab_pin.sym} 640 2520 0 0 {name=lm44 lab=VLIM}
+C {lab_pin.sym} 360 2550 0 0 {name=lm40 lab=VSS}
+T {0.41 Mohm: 2 uA at slow, 4 uA at fast} 560 2570 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 620 2520 0 0 {name=RT w=0.5e-6 l=150e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 620 2490 0 0 {name=lm41 lab=VLIM}
+C {lab_pin.sym} 620 2550 0 0 {name=lm42 lab=CS}
 T {pair, weak inversion} 820 2570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 880 2520 0 0 {name=MP2 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 900 2490 0 0 {name=lm45 lab=CS}
-C {lab_pin.sym} 860 2520 0 0 {name=lm46 lab=VREF06}
-C {lab_pin.sym} 900 2550 0 0 {name=lm47 lab=O1}
-C {lab_pin.sym} 900 2520 0 0 {name=lm48 lab=VLIM}
-T {timer reference, 1/41 of the tail} 1080 2570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1140 2520 0 0 {name=MP3 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1160 2490 0 0 {name=lm49 lab=CS}
-C {lab_pin.sym} 1120 2520 0 0 {name=lm50 lab=VREF06}
-C {lab_pin.sym} 1160 2550 0 0 {name=lm51 lab=TD}
-C {lab_pin.sym} 1160 2520 0 0 {name=lm52 lab=VLIM}
-T {timer charge below the level} 1340 2570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 2520 0 0 {name=MP4 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 2490 0 0 {name=lm53 lab=CS}
-C {lab_pin.sym} 1380 2520 0 0 {name=lm54 lab=TAP}
-C {lab_pin.sym} 1420 2550 0 0 {name=lm55 lab=T}
-C {lab_pin.sym} 1420 2520 0 0 {name=lm56 lab=VLIM}
-T {release current, grows with the error} 1600 2570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1660 2520 0 0 {name=MP5 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1680 2490 0 0 {name=lm57 lab=CS}
-C {lab_pin.sym} 1640 2520 0 0 {name=lm58 lab=TAP}
-C {lab_pin.sym} 1680 2550 0 0 {name=lm59 lab=RD4}
-C {lab_pin.sym} 1680 2520 0 0 {name=lm60 lab=VLIM}
-T {mirror load} 1860 2570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1920 2520 0 0 {name=MM3 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 2490 0 0 {name=lm61 lab=NM}
-C {lab_pin.sym} 1900 2520 0 0 {name=lm62 lab=NM}
-C {lab_pin.sym} 1940 2550 0 0 {name=lm63 lab=VSS}
-C {lab_pin.sym} 1940 2520 0 0 {name=lm64 lab=VSS}
-T {mirror load} 2120 2570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2180 2520 0 0 {name=MM4 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2200 2490 0 0 {name=lm65 lab=O1}
-C {lab_pin.sym} 2160 2520 0 0 {name=lm66 lab=NM}
-C {lab_pin.sym} 2200 2550 0 0 {name=lm67 lab=VSS}
-C {lab_pin.sym} 2200 2520 0 0 {name=lm68 lab=VSS}
-T {output diode: the excess current, zero at the level} 2380 2570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2440 2520 0 0 {name=MOL l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2460 2490 0 0 {name=lm69 lab=O1}
-C {lab_pin.sym} 2420 2520 0 0 {name=lm70 lab=O1}
-C {lab_pin.sym} 2460 2550 0 0 {name=lm71 lab=VSS}
-C {lab_pin.sym} 2460 2520 0 0 {name=lm72 lab=VSS}
-T {fast clamp: twenty times the amplifier's excess current drives the shunt gate} 80 2660 0 0 0.2 0.2 {}
-T {x20 of MOL} 40 2830 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 2780 0 0 {name=MM5 l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 2750 0 0 {name=lm73 lab=PD}
-C {lab_pin.sym} 80 2780 0 0 {name=lm74 lab=O1}
-C {lab_pin.sym} 120 2810 0 0 {name=lm75 lab=VSS}
-C {lab_pin.sym} 120 2780 0 0 {name=lm76 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 880 2520 0 0 {name=MP1 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 900 2490 0 0 {name=lm43 lab=CS}
+C {lab_pin.sym} 860 2520 0 0 {name=lm44 lab=TAP}
+C {lab_pin.sym} 900 2550 0 0 {name=lm45 lab=NM}
+C {lab_pin.sym} 900 2520 0 0 {name=lm46 lab=VLIM}
+T {pair, weak inversion} 1080 2570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 2520 0 0 {name=MP2 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1160 2490 0 0 {name=lm47 lab=CS}
+C {lab_pin.sym} 1120 2520 0 0 {name=lm48 lab=VREF06}
+C {lab_pin.sym} 1160 2550 0 0 {name=lm49 lab=O1}
+C {lab_pin.sym} 1160 2520 0 0 {name=lm50 lab=VLIM}
+T {mirror load} 1340 2570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 2520 0 0 {name=MM3 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 2490 0 0 {name=lm51 lab=NM}
+C {lab_pin.sym} 1380 2520 0 0 {name=lm52 lab=NM}
+C {lab_pin.sym} 1420 2550 0 0 {name=lm53 lab=VSS}
+C {lab_pin.sym} 1420 2520 0 0 {name=lm54 lab=VSS}
+T {mirror load} 1600 2570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1660 2520 0 0 {name=MM4 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 2490 0 0 {name=lm55 lab=O1}
+C {lab_pin.sym} 1640 2520 0 0 {name=lm56 lab=NM}
+C {lab_pin.sym} 1680 2550 0 0 {name=lm57 lab=VSS}
+C {lab_pin.sym} 1680 2520 0 0 {name=lm58 lab=VSS}
+T {output diode: the excess current, zero at the level} 1860 2570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1920 2520 0 0 {name=MOL l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 2490 0 0 {name=lm59 lab=O1}
+C {lab_pin.sym} 1900 2520 0 0 {name=lm60 lab=O1}
+C {lab_pin.sym} 1940 2550 0 0 {name=lm61 lab=VSS}
+C {lab_pin.sym} 1940 2520 0 0 {name=lm62 lab=VSS}
+T {fast clamp: ten times the amplifier's excess current drives the shunt gate} 80 2660 0 0 0.2 0.2 {}
+T {x10 of MOL} 40 2830 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 2780 0 0 {name=MM5 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 2750 0 0 {name=lm63 lab=PD}
+C {lab_pin.sym} 80 2780 0 0 {name=lm64 lab=O1}
+C {lab_pin.sym} 120 2810 0 0 {name=lm65 lab=VSS}
+C {lab_pin.sym} 120 2780 0 0 {name=lm66 lab=VSS}
 T {gate mirror input, long against the supply ripple} 300 2830 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 2780 0 0 {name=MPD l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 2750 0 0 {name=lm77 lab=VLIM}
-C {lab_pin.sym} 340 2780 0 0 {name=lm78 lab=PD}
-C {lab_pin.sym} 380 2810 0 0 {name=lm79 lab=PD}
-C {lab_pin.sym} 380 2780 0 0 {name=lm80 lab=VLIM}
+C {lab_pin.sym} 380 2750 0 0 {name=lm67 lab=VLIM}
+C {lab_pin.sym} 340 2780 0 0 {name=lm68 lab=PD}
+C {lab_pin.sym} 380 2810 0 0 {name=lm69 lab=PD}
+C {lab_pin.sym} 380 2780 0 0 {name=lm70 lab=VLIM}
 T {gate mirror output} 560 2830 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 2780 0 0 {name=MPM l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 2750 0 0 {name=lm81 lab=VLIM}
-C {lab_pin.sym} 600 2780 0 0 {name=lm82 lab=PD}
-C {lab_pin.sym} 640 2810 0 0 {name=lm83 lab=SG}
-C {lab_pin.sym} 640 2780 0 0 {name=lm84 lab=VLIM}
+C {lab_pin.sym} 640 2750 0 0 {name=lm71 lab=VLIM}
+C {lab_pin.sym} 600 2780 0 0 {name=lm72 lab=PD}
+C {lab_pin.sym} 640 2810 0 0 {name=lm73 lab=SG}
+C {lab_pin.sym} 640 2780 0 0 {name=lm74 lab=VLIM}
 T {gate diode, 1:8900 of the shunt} 820 2830 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 880 2780 0 0 {name=MDG l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 900 2750 0 0 {name=lm85 lab=SG}
-C {lab_pin.sym} 860 2780 0 0 {name=lm86 lab=SG}
-C {lab_pin.sym} 900 2810 0 0 {name=lm87 lab=VSS}
-C {lab_pin.sym} 900 2780 0 0 {name=lm88 lab=VSS}
+C {lab_pin.sym} 900 2750 0 0 {name=lm75 lab=SG}
+C {lab_pin.sym} 860 2780 0 0 {name=lm76 lab=SG}
+C {lab_pin.sym} 900 2810 0 0 {name=lm77 lab=VSS}
+C {lab_pin.sym} 900 2780 0 0 {name=lm78 lab=VSS}
 T {0.5 Mohm: gate pole near 0.8 MHz} 1080 2830 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 1140 2780 0 0 {name=RDG w=0.5e-6 l=184e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1140 2750 0 0 {name=lm89 lab=SG}
-C {lab_pin.sym} 1140 2810 0 0 {name=lm90 lab=VSS}
+C {lab_pin.sym} 1140 2750 0 0 {name=lm79 lab=SG}
+C {lab_pin.sym} 1140 2810 0 0 {name=lm80 lab=VSS}
 T {1 pF against the antenna coupling} 1340 2830 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 2780 0 0 {name=CSG model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 2750 0 0 {name=lm91 lab=SG}
-C {lab_pin.sym} 1400 2810 0 0 {name=lm92 lab=VSS}
+C {lab_pin.sym} 1400 2750 0 0 {name=lm81 lab=SG}
+C {lab_pin.sym} 1400 2810 0 0 {name=lm82 lab=VSS}
 T {kick from the antenna peak, above about 1 V/us only} 80 2920 0 0 0.2 0.2 {}
 T {2 pF: 2 uA per V/us} 40 3090 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 100 3040 0 0 {name=CK model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 100 3010 0 0 {name=lm93 lab=VLIM}
-C {lab_pin.sym} 100 3070 0 0 {name=lm94 lab=SK}
+C {lab_pin.sym} 100 3010 0 0 {name=lm83 lab=VLIM}
+C {lab_pin.sym} 100 3070 0 0 {name=lm84 lab=SK}
 T {kick diode} 300 3090 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 3040 0 0 {name=MDK l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 3010 0 0 {name=lm95 lab=SK}
-C {lab_pin.sym} 340 3040 0 0 {name=lm96 lab=SK}
-C {lab_pin.sym} 380 3070 0 0 {name=lm97 lab=VSS}
-C {lab_pin.sym} 380 3040 0 0 {name=lm98 lab=VSS}
+C {lab_pin.sym} 380 3010 0 0 {name=lm85 lab=SK}
+C {lab_pin.sym} 340 3040 0 0 {name=lm86 lab=SK}
+C {lab_pin.sym} 380 3070 0 0 {name=lm87 lab=VSS}
+C {lab_pin.sym} 380 3040 0 0 {name=lm88 lab=VSS}
 T {absorbs the first 1 to 3 uA} 560 3090 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 3040 0 0 {name=MKT l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 3010 0 0 {name=lm99 lab=SK}
-C {lab_pin.sym} 600 3040 0 0 {name=lm100 lab=KTB}
-C {lab_pin.sym} 640 3070 0 0 {name=lm101 lab=VSS}
-C {lab_pin.sym} 640 3040 0 0 {name=lm102 lab=VSS}
+C {lab_pin.sym} 640 3010 0 0 {name=lm89 lab=SK}
+C {lab_pin.sym} 600 3040 0 0 {name=lm90 lab=KTB}
+C {lab_pin.sym} 640 3070 0 0 {name=lm91 lab=VSS}
+C {lab_pin.sym} 640 3040 0 0 {name=lm92 lab=VSS}
 T {0.7 Mohm from VLIM, alive before the tail} 820 3090 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 880 3040 0 0 {name=RKT w=0.5e-6 l=257e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 880 3010 0 0 {name=lm103 lab=VLIM}
-C {lab_pin.sym} 880 3070 0 0 {name=lm104 lab=KTB}
+C {lab_pin.sym} 880 3010 0 0 {name=lm93 lab=VLIM}
+C {lab_pin.sym} 880 3070 0 0 {name=lm94 lab=KTB}
 T {threshold reference} 1080 3090 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1140 3040 0 0 {name=MKTD l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1160 3010 0 0 {name=lm105 lab=KTB}
-C {lab_pin.sym} 1120 3040 0 0 {name=lm106 lab=KTB}
-C {lab_pin.sym} 1160 3070 0 0 {name=lm107 lab=VSS}
-C {lab_pin.sym} 1160 3040 0 0 {name=lm108 lab=VSS}
+C {lab_pin.sym} 1160 3010 0 0 {name=lm95 lab=KTB}
+C {lab_pin.sym} 1120 3040 0 0 {name=lm96 lab=KTB}
+C {lab_pin.sym} 1160 3070 0 0 {name=lm97 lab=VSS}
+C {lab_pin.sym} 1160 3040 0 0 {name=lm98 lab=VSS}
 T {x2 of the excess} 1340 3090 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 3040 0 0 {name=MKM l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 3010 0 0 {name=lm109 lab=KP}
-C {lab_pin.sym} 1380 3040 0 0 {name=lm110 lab=SK}
-C {lab_pin.sym} 1420 3070 0 0 {name=lm111 lab=VSS}
-C {lab_pin.sym} 1420 3040 0 0 {name=lm112 lab=VSS}
+C {lab_pin.sym} 1420 3010 0 0 {name=lm99 lab=KP}
+C {lab_pin.sym} 1380 3040 0 0 {name=lm100 lab=SK}
+C {lab_pin.sym} 1420 3070 0 0 {name=lm101 lab=VSS}
+C {lab_pin.sym} 1420 3040 0 0 {name=lm102 lab=VSS}
 T {kick mirror input} 1600 3090 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1660 3040 0 0 {name=MKPD l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1680 3010 0 0 {name=lm113 lab=VLIM}
-C {lab_pin.sym} 1640 3040 0 0 {name=lm114 lab=KP}
-C {lab_pin.sym} 1680 3070 0 0 {name=lm115 lab=KP}
-C {lab_pin.sym} 1680 3040 0 0 {name=lm116 lab=VLIM}
+C {lab_pin.sym} 1680 3010 0 0 {name=lm103 lab=VLIM}
+C {lab_pin.sym} 1640 3040 0 0 {name=lm104 lab=KP}
+C {lab_pin.sym} 1680 3070 0 0 {name=lm105 lab=KP}
+C {lab_pin.sym} 1680 3040 0 0 {name=lm106 lab=VLIM}
 T {x4 into the gate} 1860 3090 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1920 3040 0 0 {name=MKPM l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1940 3010 0 0 {name=lm117 lab=VLIM}
-C {lab_pin.sym} 1900 3040 0 0 {name=lm118 lab=KP}
-C {lab_pin.sym} 1940 3070 0 0 {name=lm119 lab=SG}
-C {lab_pin.sym} 1940 3040 0 0 {name=lm120 lab=VLIM}
+C {lab_pin.sym} 1940 3010 0 0 {name=lm107 lab=VLIM}
+C {lab_pin.sym} 1900 3040 0 0 {name=lm108 lab=KP}
+C {lab_pin.sym} 1940 3070 0 0 {name=lm109 lab=SG}
+C {lab_pin.sym} 1940 3040 0 0 {name=lm110 lab=VLIM}
 T {held current: SGH on CH sets most of the gate drive and does not move in a pause} 80 3180 0 0 0.2 0.2 {}
 T {held drive into the gate mirror} 40 3350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 3300 0 0 {name=MNH l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 3270 0 0 {name=lm121 lab=PD}
-C {lab_pin.sym} 80 3300 0 0 {name=lm122 lab=SGH}
-C {lab_pin.sym} 120 3330 0 0 {name=lm123 lab=SH}
-C {lab_pin.sym} 120 3300 0 0 {name=lm124 lab=VSS}
+C {lab_pin.sym} 120 3270 0 0 {name=lm111 lab=PD}
+C {lab_pin.sym} 80 3300 0 0 {name=lm112 lab=SGH}
+C {lab_pin.sym} 120 3330 0 0 {name=lm113 lab=SH}
+C {lab_pin.sym} 120 3300 0 0 {name=lm114 lab=VSS}
 T {0.25 Mohm degeneration, 4 uA in 1 V} 300 3350 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 360 3300 0 0 {name=RSH w=0.5e-6 l=92e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 360 3270 0 0 {name=lm125 lab=SH}
-C {lab_pin.sym} 360 3330 0 0 {name=lm126 lab=VSS}
+C {lab_pin.sym} 360 3270 0 0 {name=lm115 lab=SH}
+C {lab_pin.sym} 360 3330 0 0 {name=lm116 lab=VSS}
 T {1.9 pF hold} 560 3350 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 620 3300 0 0 {name=CH model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 620 3270 0 0 {name=lm127 lab=SGH}
-C {lab_pin.sym} 620 3330 0 0 {name=lm128 lab=VSS}
-T {leak, about 0.5 nA} 820 3350 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 3270 0 0 {name=lm117 lab=SGH}
+C {lab_pin.sym} 620 3330 0 0 {name=lm118 lab=VSS}
+T {leak, about 1 nA} 820 3350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 880 3300 0 0 {name=MLK l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 900 3270 0 0 {name=lm129 lab=SGH}
-C {lab_pin.sym} 860 3300 0 0 {name=lm130 lab=TD}
-C {lab_pin.sym} 900 3330 0 0 {name=lm131 lab=VSS}
-C {lab_pin.sym} 900 3300 0 0 {name=lm132 lab=VSS}
+C {lab_pin.sym} 900 3270 0 0 {name=lm119 lab=SGH}
+C {lab_pin.sym} 860 3300 0 0 {name=lm120 lab=TD}
+C {lab_pin.sym} 900 3330 0 0 {name=lm121 lab=VSS}
+C {lab_pin.sym} 900 3300 0 0 {name=lm122 lab=VSS}
 T {ratchet: charges SGH from the clamp current until the clamp idles} 80 3440 0 0 0.2 0.2 {}
-T {half the clamp current} 40 3610 0 0 0.15 0.15 {}
+T {copy of the clamp current} 40 3610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 3560 0 0 {name=MM5C l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 3530 0 0 {name=lm133 lab=XS}
-C {lab_pin.sym} 80 3560 0 0 {name=lm134 lab=O1}
-C {lab_pin.sym} 120 3590 0 0 {name=lm135 lab=VSS}
-C {lab_pin.sym} 120 3560 0 0 {name=lm136 lab=VSS}
+C {lab_pin.sym} 120 3530 0 0 {name=lm123 lab=XS}
+C {lab_pin.sym} 80 3560 0 0 {name=lm124 lab=O1}
+C {lab_pin.sym} 120 3590 0 0 {name=lm125 lab=VSS}
+C {lab_pin.sym} 120 3560 0 0 {name=lm126 lab=VSS}
 T {150 nA threshold} 300 3610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 3560 0 0 {name=MPTH l=6u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 3530 0 0 {name=lm137 lab=VLIM}
-C {lab_pin.sym} 340 3560 0 0 {name=lm138 lab=PBL}
-C {lab_pin.sym} 380 3590 0 0 {name=lm139 lab=XS}
-C {lab_pin.sym} 380 3560 0 0 {name=lm140 lab=VLIM}
+C {lab_pin.sym} 380 3530 0 0 {name=lm127 lab=VLIM}
+C {lab_pin.sym} 340 3560 0 0 {name=lm128 lab=PBL}
+C {lab_pin.sym} 380 3590 0 0 {name=lm129 lab=XS}
+C {lab_pin.sym} 380 3560 0 0 {name=lm130 lab=VLIM}
 T {excess above the threshold} 560 3610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 3560 0 0 {name=MPX l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 3530 0 0 {name=lm141 lab=VLIM}
-C {lab_pin.sym} 600 3560 0 0 {name=lm142 lab=XS}
-C {lab_pin.sym} 640 3590 0 0 {name=lm143 lab=XS}
-C {lab_pin.sym} 640 3560 0 0 {name=lm144 lab=VLIM}
+C {lab_pin.sym} 640 3530 0 0 {name=lm131 lab=VLIM}
+C {lab_pin.sym} 600 3560 0 0 {name=lm132 lab=XS}
+C {lab_pin.sym} 640 3590 0 0 {name=lm133 lab=XS}
+C {lab_pin.sym} 640 3560 0 0 {name=lm134 lab=VLIM}
 T {fast ratchet, half the excess} 820 3610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 880 3560 0 0 {name=MPXM l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 900 3530 0 0 {name=lm145 lab=VLIM}
-C {lab_pin.sym} 860 3560 0 0 {name=lm146 lab=XS}
-C {lab_pin.sym} 900 3590 0 0 {name=lm147 lab=SGH}
-C {lab_pin.sym} 900 3560 0 0 {name=lm148 lab=VLIM}
+C {lab_pin.sym} 900 3530 0 0 {name=lm135 lab=VLIM}
+C {lab_pin.sym} 860 3560 0 0 {name=lm136 lab=XS}
+C {lab_pin.sym} 900 3590 0 0 {name=lm137 lab=SGH}
+C {lab_pin.sym} 900 3560 0 0 {name=lm138 lab=VLIM}
 T {copy of MOL} 1080 3610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1140 3560 0 0 {name=MM5B l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1160 3530 0 0 {name=lm149 lab=PR}
-C {lab_pin.sym} 1120 3560 0 0 {name=lm150 lab=O1}
-C {lab_pin.sym} 1160 3590 0 0 {name=lm151 lab=VSS}
-C {lab_pin.sym} 1160 3560 0 0 {name=lm152 lab=VSS}
+C {lab_pin.sym} 1160 3530 0 0 {name=lm139 lab=PR}
+C {lab_pin.sym} 1120 3560 0 0 {name=lm140 lab=O1}
+C {lab_pin.sym} 1160 3590 0 0 {name=lm141 lab=VSS}
+C {lab_pin.sym} 1160 3560 0 0 {name=lm142 lab=VSS}
 T {slow ratchet input} 1340 3610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 3560 0 0 {name=MPRD l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 3530 0 0 {name=lm153 lab=VLIM}
-C {lab_pin.sym} 1380 3560 0 0 {name=lm154 lab=PR}
-C {lab_pin.sym} 1420 3590 0 0 {name=lm155 lab=PR}
-C {lab_pin.sym} 1420 3560 0 0 {name=lm156 lab=VLIM}
+C {lab_pin.sym} 1420 3530 0 0 {name=lm143 lab=VLIM}
+C {lab_pin.sym} 1380 3560 0 0 {name=lm144 lab=PR}
+C {lab_pin.sym} 1420 3590 0 0 {name=lm145 lab=PR}
+C {lab_pin.sym} 1420 3560 0 0 {name=lm146 lab=VLIM}
 T {slow ratchet, 1/5 of the clamp} 1600 3610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1660 3560 0 0 {name=MPR l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1680 3530 0 0 {name=lm157 lab=VLIM}
-C {lab_pin.sym} 1640 3560 0 0 {name=lm158 lab=PR}
-C {lab_pin.sym} 1680 3590 0 0 {name=lm159 lab=RL1}
-C {lab_pin.sym} 1680 3560 0 0 {name=lm160 lab=VLIM}
+C {lab_pin.sym} 1680 3530 0 0 {name=lm147 lab=VLIM}
+C {lab_pin.sym} 1640 3560 0 0 {name=lm148 lab=PR}
+C {lab_pin.sym} 1680 3590 0 0 {name=lm149 lab=RL1}
+C {lab_pin.sym} 1680 3560 0 0 {name=lm150 lab=VLIM}
 T {limit, 1/4 of the tail} 1860 3610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1920 3560 0 0 {name=MPL l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1940 3530 0 0 {name=lm161 lab=RL1}
-C {lab_pin.sym} 1900 3560 0 0 {name=lm162 lab=PBL}
-C {lab_pin.sym} 1940 3590 0 0 {name=lm163 lab=SGH}
-C {lab_pin.sym} 1940 3560 0 0 {name=lm164 lab=VLIM}
-T {hold window: T charges while the antenna sits under the level, MT2 clears it at the level} 80 3700 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1940 3530 0 0 {name=lm151 lab=RL1}
+C {lab_pin.sym} 1900 3560 0 0 {name=lm152 lab=PBL}
+C {lab_pin.sym} 1940 3590 0 0 {name=lm153 lab=SGH}
+C {lab_pin.sym} 1940 3560 0 0 {name=lm154 lab=VLIM}
+T {hold window: MT1 clears T at the level, with a dead zone of 1.3} 80 3700 0 0 0.2 0.2 {}
 T {reference diode} 40 3870 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 3820 0 0 {name=MTD l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 3790 0 0 {name=lm165 lab=TD}
-C {lab_pin.sym} 80 3820 0 0 {name=lm166 lab=TD}
-C {lab_pin.sym} 120 3850 0 0 {name=lm167 lab=VSS}
-C {lab_pin.sym} 120 3820 0 0 {name=lm168 lab=VSS}
+C {lab_pin.sym} 120 3790 0 0 {name=lm155 lab=TD}
+C {lab_pin.sym} 80 3820 0 0 {name=lm156 lab=TD}
+C {lab_pin.sym} 120 3850 0 0 {name=lm157 lab=VSS}
+C {lab_pin.sym} 120 3820 0 0 {name=lm158 lab=VSS}
 T {dead zone, 1.3 times the reference} 300 3870 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 3820 0 0 {name=MT1 l=2u w=1.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 3790 0 0 {name=lm169 lab=T}
-C {lab_pin.sym} 340 3820 0 0 {name=lm170 lab=TD}
-C {lab_pin.sym} 380 3850 0 0 {name=lm171 lab=VSS}
-C {lab_pin.sym} 380 3820 0 0 {name=lm172 lab=VSS}
-T {clear while the clamp conducts} 560 3870 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 3820 0 0 {name=MT2 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 3790 0 0 {name=lm173 lab=T}
-C {lab_pin.sym} 600 3820 0 0 {name=lm174 lab=O1}
-C {lab_pin.sym} 640 3850 0 0 {name=lm175 lab=VSS}
-C {lab_pin.sym} 640 3820 0 0 {name=lm176 lab=VSS}
-T {0.6 pF: about 12 us at full error} 820 3870 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 880 3820 0 0 {name=CT model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 880 3790 0 0 {name=lm177 lab=T}
-C {lab_pin.sym} 880 3850 0 0 {name=lm178 lab=VSS}
+C {lab_pin.sym} 380 3790 0 0 {name=lm159 lab=T}
+C {lab_pin.sym} 340 3820 0 0 {name=lm160 lab=TD}
+C {lab_pin.sym} 380 3850 0 0 {name=lm161 lab=VSS}
+C {lab_pin.sym} 380 3820 0 0 {name=lm162 lab=VSS}
+T {1.5 pF: 13 us for a 10% drop, longer for less} 560 3870 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 620 3820 0 0 {name=CT model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 620 3790 0 0 {name=lm163 lab=T}
+C {lab_pin.sym} 620 3850 0 0 {name=lm164 lab=VSS}
+T {window comparator, on VRECT} 820 3870 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 880 3820 0 0 {name=MI1P l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 900 3790 0 0 {name=lm165 lab=VRECT}
+C {lab_pin.sym} 860 3820 0 0 {name=lm166 lab=T}
+C {lab_pin.sym} 900 3850 0 0 {name=lm167 lab=TB}
+C {lab_pin.sym} 900 3820 0 0 {name=lm168 lab=VRECT}
 T {window comparator} 1080 3870 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1140 3820 0 0 {name=MI1P l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1160 3790 0 0 {name=lm179 lab=VLIM}
-C {lab_pin.sym} 1120 3820 0 0 {name=lm180 lab=T}
-C {lab_pin.sym} 1160 3850 0 0 {name=lm181 lab=TB}
-C {lab_pin.sym} 1160 3820 0 0 {name=lm182 lab=VLIM}
-T {window comparator} 1340 3870 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 3820 0 0 {name=MI1N l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 3790 0 0 {name=lm183 lab=TB}
-C {lab_pin.sym} 1380 3820 0 0 {name=lm184 lab=T}
-C {lab_pin.sym} 1420 3850 0 0 {name=lm185 lab=VSS}
-C {lab_pin.sym} 1420 3820 0 0 {name=lm186 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1140 3820 0 0 {name=MI1N l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1160 3790 0 0 {name=lm169 lab=TB}
+C {lab_pin.sym} 1120 3820 0 0 {name=lm170 lab=T}
+C {lab_pin.sym} 1160 3850 0 0 {name=lm171 lab=VSS}
+C {lab_pin.sym} 1160 3820 0 0 {name=lm172 lab=VSS}
+T {window expired} 1340 3870 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 3820 0 0 {name=MI2P l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 3790 0 0 {name=lm173 lab=VRECT}
+C {lab_pin.sym} 1380 3820 0 0 {name=lm174 lab=TB}
+C {lab_pin.sym} 1420 3850 0 0 {name=lm175 lab=EXP}
+C {lab_pin.sym} 1420 3820 0 0 {name=lm176 lab=VRECT}
 T {window expired} 1600 3870 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1660 3820 0 0 {name=MI2P l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1680 3790 0 0 {name=lm187 lab=VLIM}
-C {lab_pin.sym} 1640 3820 0 0 {name=lm188 lab=TB}
-C {lab_pin.sym} 1680 3850 0 0 {name=lm189 lab=EXP}
-C {lab_pin.sym} 1680 3820 0 0 {name=lm190 lab=VLIM}
-T {window expired} 1860 3870 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1920 3820 0 0 {name=MI2N l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 3790 0 0 {name=lm191 lab=EXP}
-C {lab_pin.sym} 1900 3820 0 0 {name=lm192 lab=TB}
-C {lab_pin.sym} 1940 3850 0 0 {name=lm193 lab=VSS}
-C {lab_pin.sym} 1940 3820 0 0 {name=lm194 lab=VSS}
-T {deep release: the antenna under 60% of the level clears the hold at once; runs from VRECT, which outlasts a collapsed antenna} 80 3960 0 0 0.2 0.2 {}
-T {6 Mohm: 0.12 uA at 2 V, 0.25 uA at 2.8 V} 40 4130 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 100 4080 0 0 {name=RTD w=0.5e-6 l=2200e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 4050 0 0 {name=lm195 lab=VRECT}
-C {lab_pin.sym} 100 4110 0 0 {name=lm196 lab=CSD}
-T {deep pair} 300 4130 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 4080 0 0 {name=MP6 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 4050 0 0 {name=lm197 lab=CSD}
-C {lab_pin.sym} 340 4080 0 0 {name=lm198 lab=TAPD}
-C {lab_pin.sym} 380 4110 0 0 {name=lm199 lab=DD}
-C {lab_pin.sym} 380 4080 0 0 {name=lm200 lab=VRECT}
-T {deep pair} 560 4130 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 4080 0 0 {name=MP7 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 4050 0 0 {name=lm201 lab=CSD}
-C {lab_pin.sym} 600 4080 0 0 {name=lm202 lab=VREF06}
-C {lab_pin.sym} 640 4110 0 0 {name=lm203 lab=VSS}
-C {lab_pin.sym} 640 4080 0 0 {name=lm204 lab=VRECT}
-T {deep current} 820 4130 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 880 4080 0 0 {name=MDD l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 900 4050 0 0 {name=lm205 lab=DD}
-C {lab_pin.sym} 860 4080 0 0 {name=lm206 lab=DD}
-C {lab_pin.sym} 900 4110 0 0 {name=lm207 lab=VSS}
-C {lab_pin.sym} 900 4080 0 0 {name=lm208 lab=VSS}
-T {x8, empties CH in about 2 us} 1080 4130 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1140 4080 0 0 {name=MDRL l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1160 4050 0 0 {name=lm209 lab=SGH}
-C {lab_pin.sym} 1120 4080 0 0 {name=lm210 lab=DD}
-C {lab_pin.sym} 1160 4110 0 0 {name=lm211 lab=VSS}
-C {lab_pin.sym} 1160 4080 0 0 {name=lm212 lab=VSS}
-T {release after the window, in proportion to the error} 80 4220 0 0 0.2 0.2 {}
-T {error current} 40 4390 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 4340 0 0 {name=MR4 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 4310 0 0 {name=lm213 lab=RD4}
-C {lab_pin.sym} 80 4340 0 0 {name=lm214 lab=RD4}
-C {lab_pin.sym} 120 4370 0 0 {name=lm215 lab=VSS}
-C {lab_pin.sym} 120 4340 0 0 {name=lm216 lab=VSS}
-T {release switch} 300 4390 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 4340 0 0 {name=MRL l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 4310 0 0 {name=lm217 lab=SGH}
-C {lab_pin.sym} 340 4340 0 0 {name=lm218 lab=EXP}
-C {lab_pin.sym} 380 4370 0 0 {name=lm219 lab=RR}
-C {lab_pin.sym} 380 4340 0 0 {name=lm220 lab=VSS}
-T {x10 of the error current} 560 4390 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 4340 0 0 {name=MRI l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 4310 0 0 {name=lm221 lab=RR}
-C {lab_pin.sym} 600 4340 0 0 {name=lm222 lab=RD4}
-C {lab_pin.sym} 640 4370 0 0 {name=lm223 lab=VSS}
-C {lab_pin.sym} 640 4340 0 0 {name=lm224 lab=VSS}
-T {shunt 1000 um, 23 mA peak; replica 1:9000 on a filtered gate} 80 4480 0 0 0.2 0.2 {}
-T {symmetric shunt} 40 4650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 4600 0 0 {name=MSH l=0.45u w=1000u ng=100 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 4570 0 0 {name=lm225 lab=LA}
-C {lab_pin.sym} 80 4600 0 0 {name=lm226 lab=SG}
-C {lab_pin.sym} 120 4630 0 0 {name=lm227 lab=LB}
-C {lab_pin.sym} 120 4600 0 0 {name=lm228 lab=VSS}
-T {1.1 Mohm} 300 4650 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 360 4600 0 0 {name=RSF w=0.5e-6 l=400e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 360 4570 0 0 {name=lm229 lab=SG}
-C {lab_pin.sym} 360 4630 0 0 {name=lm230 lab=SGF}
-T {0.15 pF: removes the carrier} 560 4650 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 620 4600 0 0 {name=CSF model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 620 4570 0 0 {name=lm231 lab=SGF}
-C {lab_pin.sym} 620 4630 0 0 {name=lm232 lab=VSS}
-T {replica, 2.6 uA at the strongest field} 820 4650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 880 4600 0 0 {name=MREP l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 900 4570 0 0 {name=lm233 lab=ILIM}
-C {lab_pin.sym} 860 4600 0 0 {name=lm234 lab=SGF}
-C {lab_pin.sym} 900 4630 0 0 {name=lm235 lab=VSS}
-C {lab_pin.sym} 900 4600 0 0 {name=lm236 lab=VSS}
-T {wire loads} 80 4740 0 0 0.2 0.2 {}
-T {gate run of the shunt} 40 4910 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 100 4860 0 0 {name=CWS model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 100 4830 0 0 {name=lm237 lab=SG}
-C {lab_pin.sym} 100 4890 0 0 {name=lm238 lab=VSS}
-T {peak node} 300 4910 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 360 4860 0 0 {name=CWP model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 360 4830 0 0 {name=lm239 lab=AP}
-C {lab_pin.sym} 360 4890 0 0 {name=lm240 lab=VSS}
-T {limiter supply run} 560 4910 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 620 4860 0 0 {name=CWV model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 620 4830 0 0 {name=lm241 lab=VLIM}
-C {lab_pin.sym} 620 4890 0 0 {name=lm242 lab=VSS}
-T {divider tap} 820 4910 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 880 4860 0 0 {name=CWT model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 880 4830 0 0 {name=lm243 lab=TAP}
-C {lab_pin.sym} 880 4890 0 0 {name=lm244 lab=VSS}
-T {deep tap} 1080 4910 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1140 4860 0 0 {name=CWD model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1140 4830 0 0 {name=lm245 lab=TAPD}
-C {lab_pin.sym} 1140 4890 0 0 {name=lm246 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1660 3820 0 0 {name=MI2N l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 3790 0 0 {name=lm177 lab=EXP}
+C {lab_pin.sym} 1640 3820 0 0 {name=lm178 lab=TB}
+C {lab_pin.sym} 1680 3850 0 0 {name=lm179 lab=VSS}
+C {lab_pin.sym} 1680 3820 0 0 {name=lm180 lab=VSS}
+T {window, from VRECT, which outlasts a collapsed antenna: T charges while the antenna sits under the level} 80 3960 0 0 0.2 0.2 {}
+T {2 Mohm: 0.5 uA at 2.7 V} 40 4130 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 100 4080 0 0 {name=RTW w=0.5e-6 l=734e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 4050 0 0 {name=lm181 lab=VRECT}
+C {lab_pin.sym} 100 4110 0 0 {name=lm182 lab=CSW}
+T {window reference} 300 4130 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 4080 0 0 {name=MP3 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 4050 0 0 {name=lm183 lab=CSW}
+C {lab_pin.sym} 340 4080 0 0 {name=lm184 lab=VREF06}
+C {lab_pin.sym} 380 4110 0 0 {name=lm185 lab=TD}
+C {lab_pin.sym} 380 4080 0 0 {name=lm186 lab=VRECT}
+T {window charge under the level} 560 4130 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 4080 0 0 {name=MP4 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 4050 0 0 {name=lm187 lab=CSW}
+C {lab_pin.sym} 600 4080 0 0 {name=lm188 lab=TAP}
+C {lab_pin.sym} 640 4110 0 0 {name=lm189 lab=T}
+C {lab_pin.sym} 640 4080 0 0 {name=lm190 lab=VRECT}
+T {release current, grows with the error} 820 4130 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 880 4080 0 0 {name=MP5 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 900 4050 0 0 {name=lm191 lab=CSW}
+C {lab_pin.sym} 860 4080 0 0 {name=lm192 lab=TAP}
+C {lab_pin.sym} 900 4110 0 0 {name=lm193 lab=RD4}
+C {lab_pin.sym} 900 4080 0 0 {name=lm194 lab=VRECT}
+T {deep release, on a tail of its own: the antenna under 60% of the level clears the hold, and MHY keeps it clearing to the level} 80 4220 0 0 0.2 0.2 {}
+T {2 Mohm: 0.5 uA at 2.7 V} 40 4390 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 100 4340 0 0 {name=RTD w=0.5e-6 l=734e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 4310 0 0 {name=lm195 lab=VRECT}
+C {lab_pin.sym} 100 4370 0 0 {name=lm196 lab=CSD}
+T {deep pair} 300 4390 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 4340 0 0 {name=MP6 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 4310 0 0 {name=lm197 lab=CSD}
+C {lab_pin.sym} 340 4340 0 0 {name=lm198 lab=TAPD}
+C {lab_pin.sym} 380 4370 0 0 {name=lm199 lab=DD}
+C {lab_pin.sym} 380 4340 0 0 {name=lm200 lab=VRECT}
+T {deep pair} 560 4390 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 4340 0 0 {name=MP7 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 4310 0 0 {name=lm201 lab=CSD}
+C {lab_pin.sym} 600 4340 0 0 {name=lm202 lab=VREF06}
+C {lab_pin.sym} 640 4370 0 0 {name=lm203 lab=VSS}
+C {lab_pin.sym} 640 4340 0 0 {name=lm204 lab=VRECT}
+T {deep current} 820 4390 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 4340 0 0 {name=MDD l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 4310 0 0 {name=lm205 lab=DD}
+C {lab_pin.sym} 860 4340 0 0 {name=lm206 lab=DD}
+C {lab_pin.sym} 900 4370 0 0 {name=lm207 lab=VSS}
+C {lab_pin.sym} 900 4340 0 0 {name=lm208 lab=VSS}
+T {x4, empties CH in about 1 us} 1080 4390 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1140 4340 0 0 {name=MDRL l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1160 4310 0 0 {name=lm209 lab=SGH}
+C {lab_pin.sym} 1120 4340 0 0 {name=lm210 lab=DD}
+C {lab_pin.sym} 1160 4370 0 0 {name=lm211 lab=VSS}
+C {lab_pin.sym} 1160 4340 0 0 {name=lm212 lab=VSS}
+T {0.25 uA off TAPD while clearing} 1340 4390 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 4340 0 0 {name=MHY l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 4310 0 0 {name=lm213 lab=TAPD}
+C {lab_pin.sym} 1380 4340 0 0 {name=lm214 lab=DD}
+C {lab_pin.sym} 1420 4370 0 0 {name=lm215 lab=VSS}
+C {lab_pin.sym} 1420 4340 0 0 {name=lm216 lab=VSS}
+T {release after the window, in proportion to the error} 80 4480 0 0 0.2 0.2 {}
+T {error current} 40 4650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 4600 0 0 {name=MR4 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 4570 0 0 {name=lm217 lab=RD4}
+C {lab_pin.sym} 80 4600 0 0 {name=lm218 lab=RD4}
+C {lab_pin.sym} 120 4630 0 0 {name=lm219 lab=VSS}
+C {lab_pin.sym} 120 4600 0 0 {name=lm220 lab=VSS}
+T {release switch} 300 4650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 4600 0 0 {name=MRL l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 4570 0 0 {name=lm221 lab=SGH}
+C {lab_pin.sym} 340 4600 0 0 {name=lm222 lab=EXP}
+C {lab_pin.sym} 380 4630 0 0 {name=lm223 lab=RR}
+C {lab_pin.sym} 380 4600 0 0 {name=lm224 lab=VSS}
+T {x10 of the error current} 560 4650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 4600 0 0 {name=MRI l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 4570 0 0 {name=lm225 lab=RR}
+C {lab_pin.sym} 600 4600 0 0 {name=lm226 lab=RD4}
+C {lab_pin.sym} 640 4630 0 0 {name=lm227 lab=VSS}
+C {lab_pin.sym} 640 4600 0 0 {name=lm228 lab=VSS}
+T {shunt 1000 um, 23 mA peak; replica 1:9000 on a filtered gate} 80 4740 0 0 0.2 0.2 {}
+T {symmetric shunt} 40 4910 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 4860 0 0 {name=MSH l=0.45u w=1000u ng=100 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 4830 0 0 {name=lm229 lab=LA}
+C {lab_pin.sym} 80 4860 0 0 {name=lm230 lab=SG}
+C {lab_pin.sym} 120 4890 0 0 {name=lm231 lab=LB}
+C {lab_pin.sym} 120 4860 0 0 {name=lm232 lab=VSS}
+T {1.1 Mohm} 300 4910 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 360 4860 0 0 {name=RSF w=0.5e-6 l=400e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 4830 0 0 {name=lm233 lab=SG}
+C {lab_pin.sym} 360 4890 0 0 {name=lm234 lab=SGF}
+T {0.15 pF: removes the carrier} 560 4910 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 620 4860 0 0 {name=CSF model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 620 4830 0 0 {name=lm235 lab=SGF}
+C {lab_pin.sym} 620 4890 0 0 {name=lm236 lab=VSS}
+T {replica, 2.6 uA at the strongest field} 820 4910 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 4860 0 0 {name=MREP l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 4830 0 0 {name=lm237 lab=ILIM}
+C {lab_pin.sym} 860 4860 0 0 {name=lm238 lab=SGF}
+C {lab_pin.sym} 900 4890 0 0 {name=lm239 lab=VSS}
+C {lab_pin.sym} 900 4860 0 0 {name=lm240 lab=VSS}
+T {wire loads} 80 5000 0 0 0.2 0.2 {}
+T {gate run of the shunt} 40 5170 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 100 5120 0 0 {name=CWS model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 100 5090 0 0 {name=lm241 lab=SG}
+C {lab_pin.sym} 100 5150 0 0 {name=lm242 lab=VSS}
+T {peak node} 300 5170 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 360 5120 0 0 {name=CWP model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 360 5090 0 0 {name=lm243 lab=AP}
+C {lab_pin.sym} 360 5150 0 0 {name=lm244 lab=VSS}
+T {limiter supply run} 560 5170 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 620 5120 0 0 {name=CWV model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 620 5090 0 0 {name=lm245 lab=VLIM}
+C {lab_pin.sym} 620 5150 0 0 {name=lm246 lab=VSS}
+T {divider tap} 820 5170 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 880 5120 0 0 {name=CWT model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 880 5090 0 0 {name=lm247 lab=TAP}
+C {lab_pin.sym} 880 5150 0 0 {name=lm248 lab=VSS}
+T {deep tap} 1080 5170 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1140 5120 0 0 {name=CWD model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1140 5090 0 0 {name=lm249 lab=TAPD}
+C {lab_pin.sym} 1140 5150 0 0 {name=lm250 lab=VSS}
+T {window tail} 1340 5170 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 5120 0 0 {name=CWW model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1400 5090 0 0 {name=lm251 lab=CSW}
+C {lab_pin.sym} 1400 5150 0 0 {name=lm252 lab=VSS}
