@@ -7,7 +7,7 @@
 .include ../spice/nartic_rf.spice
 
 .param vind  = 4.0
-.param tstep = 3u
+.param tstep = 8u
 
 
 * -----------------------------------------------------------------------------
@@ -22,14 +22,17 @@ XILIM  ILIM ILIM VR VR sg13_hv_pmos w=2u l=2u ng=1
 * -----------------------------------------------------------------------------
 * Settled at 0.4 V, then a 1 us step to vind at tstep
 * -----------------------------------------------------------------------------
-* The rail and the limiter's held drive start near their 0.4 V values, so the
-* field only has to build up the tank before the step.
-VENV2  ENV2 0 PWL(0 0 0.5u 0 0.55u 1 {tstep} 1 {tstep+1u} {vind/0.4})
+* The rail, the limiter's supply, its antenna peak and its held drive start
+* at their settled 0.4 V values at tt (rect_clamp, vind 0.4, 25 to 30 us; the
+* capacitors' inner nodes carry the .ic), and the field rises over 2 us, so
+* the tank builds up under a live limiter before the step at 8 us.
+VENV2  ENV2 0 PWL(0 0 0.5u 0 2.5u 1 {tstep} 1 {tstep+1u} {vind/0.4})
 XRDR2  LC LD ENV2 reader vind=0.4
 XRF2   LC LD VR2 VREF062 0 ILIM2 VR2 0 nartic_rf
 XREF2  VR2 VREF062 vref
 XILIM2 ILIM2 ILIM2 VR2 VR2 sg13_hv_pmos w=2u l=2u ng=1
-.ic v(VR2)=2.8 v(xrf2.xcs.1)=2.8 v(xrf2.xrect.sgh)=0.6
+.ic v(VR2)=2.76 v(xrf2.xcs.1)=2.76
++ v(xrf2.xrect.xch.1)=1.0 v(xrf2.xrect.xcvl.1)=2.45 v(xrf2.xrect.xcap.1)=2.7
 
 .control
 set num_threads=1

@@ -44,6 +44,8 @@ save i(vrail) i(vsa) i(vsb) i(vsma) i(vsmb) i(vst) v(ilim) v(la) v(lb) v(vr) v(v
 + v(xrect.xs)
 let period = 1/13.56e6
 let vtop = 0.4
+* the nine steps end here, so the transient ends with the last window
+let tfinal = 6e-6 + 8 * (2e-6 + 20 * period) + 20 * period
 
 * -----------------------------------------------------------------------------
 * Search on the field
@@ -88,7 +90,7 @@ while k < 9
   delete all
   stop when time > $&tstop
   if k = 0
-    tran 0.25n 60u 0 0.25n
+    tran 0.25n $&tfinal 0 0.25n uic
   else
     resume
   end
@@ -156,8 +158,18 @@ echo "lift_v = $&lift_pk"
 * -----------------------------------------------------------------------------
 * Record for the stress script, from the start of the last window
 * -----------------------------------------------------------------------------
+* Only the nodes of the core and the window's start are written: the resumed
+* runs clear the save list, so the plot holds every node of the bench, and the
+* whole plot at 0.25 ns came to 2.9 GB.
 let window_start = time * 0 + tmeas
-linearize
+linearize window_start v(ilim) v(la) v(lb) v(vr) v(vref06)
++ v(xrect.ap) v(xrect.cs) v(xrect.csd) v(xrect.csw) v(xrect.dd) v(xrect.exp) v(xrect.ga)
++ v(xrect.gb) v(xrect.gp) v(xrect.ka) v(xrect.kb) v(xrect.kp) v(xrect.ktb)
++ v(xrect.nm) v(xrect.o1) v(xrect.pbl) v(xrect.pd) v(xrect.pr) v(xrect.pwa)
++ v(xrect.pwb) v(xrect.rd4) v(xrect.rl1) v(xrect.rr) v(xrect.sg) v(xrect.sgf)
++ v(xrect.sgh) v(xrect.sh) v(xrect.sk) v(xrect.t) v(xrect.tap) v(xrect.tapd)
++ v(xrect.tb) v(xrect.td) v(xrect.vlg) v(xrect.vlift) v(xrect.vlim) v(xrect.vlr)
++ v(xrect.xs)
 set wr_singlescale
 set wr_vecnames
 wrdata rect_eff.dat all

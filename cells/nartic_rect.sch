@@ -480,7 +480,7 @@ C {lab_pin.sym} 900 4050 0 0 {name=lm191 lab=CSW}
 C {lab_pin.sym} 860 4080 0 0 {name=lm192 lab=TAP}
 C {lab_pin.sym} 900 4110 0 0 {name=lm193 lab=RD4}
 C {lab_pin.sym} 900 4080 0 0 {name=lm194 lab=VRECT}
-T {deep release, on a tail of its own: the antenna under 60% of the level clears the hold, and MHY keeps it clearing to the level} 80 4220 0 0 0.2 0.2 {}
+T {deep release, on a tail of its own: the antenna under 60% of the level clears the hold, and MHY keeps it clearing to about 85% of it, where the amplifier sees TAP again} 80 4220 0 0 0.2 0.2 {}
 T {2 Mohm: 0.5 uA at 2.7 V} 40 4390 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 100 4340 0 0 {name=RTD w=0.5e-6 l=734e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 4310 0 0 {name=lm195 lab=VRECT}
@@ -509,8 +509,8 @@ C {lab_pin.sym} 1160 4310 0 0 {name=lm209 lab=SGH}
 C {lab_pin.sym} 1120 4340 0 0 {name=lm210 lab=DD}
 C {lab_pin.sym} 1160 4370 0 0 {name=lm211 lab=VSS}
 C {lab_pin.sym} 1160 4340 0 0 {name=lm212 lab=VSS}
-T {0.25 uA off TAPD while clearing} 1340 4390 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 4340 0 0 {name=MHY l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {half of MDD: at most 0.3 uA off TAPD while clearing} 1340 4390 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 4340 0 0 {name=MHY l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 4310 0 0 {name=lm213 lab=TAPD}
 C {lab_pin.sym} 1380 4340 0 0 {name=lm214 lab=DD}
 C {lab_pin.sym} 1420 4370 0 0 {name=lm215 lab=VSS}

@@ -82,16 +82,137 @@ extra and one missing edge. RO1 was cut again to 1.36 Mohm, and the divider
 moved down by 2% to keep the level near 3.24 V.
 
 1.9 Antenna far above the rail at high current
+---------------------------------------------
+Whenever the bridge carried milliamperes near 3.2 V, the upper switches needed
+about 1 V of gate drive, because their source sat 3.2 V above the substrate
+and the body effect lifted the threshold to about 1.1 V. The bootstrap lift
+was held to 0.2 to 0.3 V by leakage in the off half-cycle, so the antenna rose
+to 4.1 to 4.7 V during onsets and field steps (rect_clamp, tt), and at -40 C a
+step from 0.4 to 4.0 V drove it to 5 V and stopped the simulator. The upper
+switches MN3 and MN4 now sit in isolated p-wells (isolbox, ring at VRECT),
+each well switched to the lower of its pin and VRECT, so their threshold no
+longer carries the body effect. Together with the limiter of notes 1.16 and
+1.17 the antenna stays within 3.3 V (rect_clamp, rect_step).
+
+1.10 Limiter tracked the pause
+------------------------------
+The first limiter regulated VRECT with a proportional loop, so within a
+pause it lowered the shunt's gate as fast as the antenna fell and the pause
+never reached the demodulator at 0.4 V (frame, tt, 8 faults). The limiter now
+senses the antenna peak, drives the shunt gate mostly from a held current
+and leaves it there when the antenna drops below its level. The fast clamp
+only carries what the held current lacks, so a pause removes almost nothing
+from the gate drive.
+
+1.11 Integrating attack relaxed
+-------------------------------
+A first held-gate limiter pumped charge into the shunt gate whenever the
+antenna was above the level. At 0.4 V a few millivolts of gate move the
+antenna by tenths of a volt, so the gate overshot, the antenna collapsed to
+0.8 V and the hold window was followed by a release and a new overshoot, a
+relaxation of about 20 us. The fast part is now a proportional clamp in
+current mode (MOL, MM5, MDG and RDG), and only a ratchet integrates.
+
+1.12 Proportional clamp oscillated and sat above its level
+---------------------------------------------------------
+With a resistor on the amplifier's output the clamp oscillated near 1 MHz
+at 0.4 V, and with less gain it needed 0.5 V of O1, and so 0.3 V of antenna
+above the level, before MM5 conducted. A diode (MOL) on O1 turns the
+amplifier's excess current into the clamp current directly, so the clamp is
+off exactly at the level and its gain no longer depends on MM5's threshold.
+
+1.13 Ratchet wound up and overshot
+----------------------------------
+A ratchet proportional to the clamp current either took 60 us to hand the
+shunt over to the held current or, made faster, kept charging through the
+loop's delay and left the antenna 0.2 V under the level. The ratchet has a
+fast path for clamp current above 150 nA (MPX) and a slow proportional path
+(MPR, limited by MPL) that settles without overshoot, and a leak of about
+0.5 nA (MLK) lets the held current follow slow drifts.
+
+1.14 Falling field starved the rail
+-----------------------------------
+After a step from 4.0 V to 0.4 V the held shunt kept the antenna at 0.5 V,
+and the hold window, which grows for small errors, did not end before the
+rail had fallen to 1.3 V (rect_step, tt). A second pair (MP6, MP7) compares
+the antenna peak with 60% of the level and empties the hold capacitor within
+about 2 us, which a 10% pause never reaches.
+
+1.15 Shunt gate rode on the antenna
+-----------------------------------
+The 1000 um shunt's overlap capacitance swung its gate by 0.4 V at the
+carrier while the gate node was driven by nanoamperes. CSG (1 pF) and RDG
+(0.5 Mohm) give the gate a defined pole near 0.8 MHz and a drive of about
+1 uA at 0.4 V, and keep the swing near 0.2 V.
+
+1.16 Limiter starved at a strong onset
+--------------------------------------
+At 4.0 V the antenna reached the level while VRECT was still near 2 V, too
+low for the resistor tail, and it ran on to 4.8 V (rect_step, tt). The
+limiter now runs from VLIM, a second threshold-compensated peak of the
+antenna on 3 pF, so it is powered as soon as the antenna is, and it no longer
+loads the rail that it guards.
+
+1.17 Kick pulled the gate down
+------------------------------
+The rail kick first reached the shunt gate through a single NMOS mirror,
+which sinks current, so fast rises held the gate low and the antenna
+overshot to 4.2 V (rect_clamp, tt). The kick now comes from VLIM's slope
+above a 3 uA threshold and is turned round by a PMOS mirror into the gate.
+
+1.18 Well floated between its switches
+--------------------------------------
+Each p-well is switched to its pin while the pin is below VRECT less a
+threshold, and to VRECT once the boosted gate lifts. Between the two the well
+floated and was pulled by the junction charge of the switch. CPA and CPB
+(5.4 pF, five times the well) tie each well to its pin, so it follows the pin
+where neither switch conducts.
+
+1.19 Lift too small for the isolated switches
+---------------------------------------------
+The lift of 0.2 to 0.3 V from MD1 (note 1.3) was below the threshold of the
+400 um switches. The lift now comes from VLIFT, a follower copy of a replica
+(MDR, MDS) drawn at the switch's own density and length, 0.43 V at 2.0 V
+(rect_eff, tt), and the gates are refreshed through switches to VLIFT, with
+cascodes (MRCA, MRCB) that keep the refresh devices within 3.3 V while the
+gate is lifted.
+
+1.20 Boosted gate floated with no field
+---------------------------------------
+With no carrier the refresh switches are off and the boosted gates have no
+path to their pins. MBA and MBB hold each gate at its pin, against about 9 nA
+of leakage at fast.
+
+1.21 Efficiency search took ten transients
+------------------------------------------
+rect_eff ran a fresh transient for each field of its search, and each had to
+settle the bootstrap and the lift reference again. It now steps the field
+through ENV in one transient with stop and resume, five bisection steps and
+then four Illinois steps, which holds a run near 100 CPU-seconds.
+
+1.22 Efficiency operating point failed at slow
 ----------------------------------------------
-Whenever the bridge carries milliamperes near 3.2 V, the upper switches need
-about 1 V of gate drive, because their source sits 3.2 V above the substrate
-and the body effect lifts the threshold to about 1.1 V. The bootstrap lift is
-held to 0.2 to 0.3 V by leakage in the off half-cycle, so the antenna rises to
-4.1 to 4.7 V during onsets and field steps (rect_clamp, tt), above the 3.3 V
-device limit. At -40 C a field step from 0.4 to 4.0 V drives the antenna to
-5 V and the simulator stops with a time step too small. Not fixed: a switched
-gate drive, which grounds the gate in the off half-cycle and lifts it by a
-full threshold in the on half-cycle, is the next step.
+With the limiter's two peak detectors the operating point of rect_eff at
+slow (-40 C) failed after gmin and source stepping. The search now starts
+from zero with uic; the first step at 0.3 V lasts 6 us, which settles the
+bootstrap and the lift reference before the first reading (74.5% at slow).
+The resumed runs also cleared the save list, so the record held every node
+of the bench at 0.25 ns and came to 2.9 GB, and two stress scripts reading
+such records at once ran out of memory. The record now holds only the core's
+nodes up to the end of the search.
+
+1.23 Release hysteresis blinded the amplifier
+---------------------------------------------
+MHY, which keeps the deep release clearing once it has started, was as large
+as MDD and took the whole deep tail off TAPD. That also pulled TAP, the
+amplifier's input, down to about 0.4 V, so a field returning to a charged
+rail found the amplifier blind until the antenna peak passed the level by
+10%, and the antenna reached 3.36 to 3.41 V (rect_clamp, tt and fast). MHY is
+now half of MDD: the release ends near 85% of the level, the amplifier sees
+TAP before the antenna reaches the level, and the worst stress of rect_clamp
+fell to 3.14 V at tt and fast and 3.22 V at slow. The step case of rect_clamp
+also had to start from a settled limiter: .ic values on a capacitor's pins do
+not reach the inner node of the kit's cap_cmim, so they are set on that node.
 
 2 Regulator, bias and reset
 ===========================
