@@ -2,7 +2,7 @@
 * brownout.sp               VDD12 and reset through a dip of the rectified rail
 * =============================================================================
 
-.param vrect=2.0 tdip=40u tfall=1u tlow=5u trise=0.3u
+.param vrect=2.0 tdip=30u tfall=1u tlow=5u trise=0.3u
 
 * -----------------------------------------------------------------------------
 * Rectified rail
@@ -38,32 +38,33 @@ Rload20 vdd20 0 60k
 .save v(vrect) v(vdd0) v(vdd20) v(rstn0) v(rstn20)
 
 * With the rail behind 100 ohm the time step stalled on a few bias start-up
-* edges at the default charge tolerance, so it is tightened here.
-.option chgtol=1e-15
+* edges at the default charge tolerance (5 of 30 start timings), so it is
+* tightened here, and reltol is eased to 2e-4 to hold the CPU time.
+.option chgtol=1e-15 reltol=2e-4
 
 .control
 set num_threads=1
-tran 20n 90u 0 100n
+tran 20n 70u 0 100n
 
 * settled state before the dip
-meas tran vset0 find v(vdd0) at=38u
-meas tran vset20 find v(vdd20) at=38u
-meas tran rset0 find v(rstn0) at=38u
-meas tran rset20 find v(rstn20) at=38u
+meas tran vset0 find v(vdd0) at=28u
+meas tran vset20 find v(vdd20) at=28u
+meas tran rset0 find v(rstn0) at=28u
+meas tran rset20 find v(rstn20) at=28u
 
 * peak and lowest rail from the start of the dip
-meas tran pk0 max v(vdd0) from=40u to=90u
-meas tran pk20 max v(vdd20) from=40u to=90u
-meas tran lo0 min v(vdd0) from=40u to=90u
-meas tran lo20 min v(vdd20) from=40u to=90u
+meas tran pk0 max v(vdd0) from=30u to=70u
+meas tran pk20 max v(vdd20) from=30u to=70u
+meas tran lo0 min v(vdd0) from=30u to=70u
+meas tran lo20 min v(vdd20) from=30u to=70u
 
 * reset: low at some point after the dip starts, high again at the end
-meas tran rmin0 min v(rstn0) from=40u to=90u
-meas tran rmin20 min v(rstn20) from=40u to=90u
-meas tran rend0 find v(rstn0) at=90u
-meas tran rend20 find v(rstn20) at=90u
-meas tran vend0 find v(vdd0) at=90u
-meas tran vend20 find v(vdd20) at=90u
+meas tran rmin0 min v(rstn0) from=30u to=70u
+meas tran rmin20 min v(rstn20) from=30u to=70u
+meas tran rend0 find v(rstn0) at=70u
+meas tran rend20 find v(rstn20) at=70u
+meas tran vend0 find v(vdd0) at=70u
+meas tran vend20 find v(vdd20) at=70u
 
 let rstn_fell_0ua = 0
 let rstn_fell_20ua = 0

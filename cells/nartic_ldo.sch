@@ -57,36 +57,42 @@ T {mirror output CO} 840 2540 0 0 0.2 0.2 {}
 T {5 nA default} 1040 2540 0 0 0.2 0.2 {}
 T {second stage} 1240 2540 0 0 0.2 0.2 {}
 T {PB unit load} 1440 2540 0 0 0.2 0.2 {}
-T {NAND of CN and BOK} 40 2840 0 0 0.2 0.2 {}
-T {NAND} 240 2840 0 0 0.2 0.2 {}
-T {NAND} 440 2840 0 0 0.2 0.2 {}
-T {NAND} 640 2840 0 0 0.2 0.2 {}
-T {START buffer} 840 2840 0 0 0.2 0.2 {}
-T {START buffer} 1040 2840 0 0 0.2 0.2 {}
-T {T1 in start mode} 1240 2840 0 0 0.2 0.2 {}
-T {T0 otherwise} 1440 2840 0 0 0.2 0.2 {}
-T {START is high while VDD12 is below 1.18 V and BOK is high. The tap select adds hysteresis down to 0.99 V, and a starved pair reads as start.} 0 2960 0 0 0.2 0.2 {}
-T {start mode} 0 3200 0 0 0.25 0.25 {}
-T {1:100 replica of the pass device} 40 3340 0 0 0.2 0.2 {}
-T {connects M39} 240 3340 0 0 0.2 0.2 {}
-T {DG low in start mode} 440 3340 0 0 0.2 0.2 {}
-T {PB unit, DG rises in about 1 us} 640 3340 0 0 0.2 0.2 {}
-T {54 fF on DG} 840 3340 0 0 0.2 0.2 {}
-T {4 x Q, start sink on X2} 1040 3340 0 0 0.2 0.2 {}
-T {start switch} 1240 3340 0 0 0.2 0.2 {}
-T {Q diode} 1440 3340 0 0 0.2 0.2 {}
-T {400 nA into Q} 40 3640 0 0 0.2 0.2 {}
-T {start switch} 240 3640 0 0 0.2 0.2 {}
-T {0.34 pF slope sense} 440 3640 0 0 0.2 0.2 {}
-T {CS diode} 640 3640 0 0 0.2 0.2 {}
-T {25 nA keeps CS at threshold} 840 3640 0 0 0.2 0.2 {}
-T {4 x CS out of Q} 1040 3640 0 0 0.2 0.2 {}
-T {48 units, 1.2 uA plus the Miller current} 1240 3640 0 0 0.2 0.2 {}
-T {start switch} 1440 3640 0 0 0.2 0.2 {}
-T {1.2 uA into X1} 40 3940 0 0 0.2 0.2 {}
+T {G inverted} 40 2840 0 0 0.2 0.2 {}
+T {G inverted} 240 2840 0 0 0.2 0.2 {}
+T {start if CN or GB, and BOK} 440 2840 0 0 0.2 0.2 {}
+T {gate} 640 2840 0 0 0.2 0.2 {}
+T {gate} 840 2840 0 0 0.2 0.2 {}
+T {gate} 1040 2840 0 0 0.2 0.2 {}
+T {gate} 1240 2840 0 0 0.2 0.2 {}
+T {gate} 1440 2840 0 0 0.2 0.2 {}
+T {START buffer} 40 3140 0 0 0.2 0.2 {}
+T {START buffer} 240 3140 0 0 0.2 0.2 {}
+T {T1 in start mode} 440 3140 0 0 0.2 0.2 {}
+T {T1 while the rail rise hold is on} 640 3140 0 0 0.2 0.2 {}
+T {T0 otherwise} 840 3140 0 0 0.2 0.2 {}
+T {T0 off in the hold} 1040 3140 0 0 0.2 0.2 {}
+T {START is high while BOK is high and either VDD12 is below 1.18 V or the rail rise hold is on. The tap select adds hysteresis down to 0.99 V, and a starved pair reads as start. A brown-out therefore always ends in start mode, with X1 held, whatever VDD12 kept through the dip.} 0 3260 0 0 0.2 0.2 {}
+T {start mode} 0 3500 0 0 0.25 0.25 {}
+T {1:100 replica of the pass device} 40 3640 0 0 0.2 0.2 {}
+T {connects M45} 240 3640 0 0 0.2 0.2 {}
+T {DG low in start mode} 440 3640 0 0 0.2 0.2 {}
+T {PB unit, DG rises in about 1 us} 640 3640 0 0 0.2 0.2 {}
+T {54 fF on DG} 840 3640 0 0 0.2 0.2 {}
+T {4 x Q, start sink on X2} 1040 3640 0 0 0.2 0.2 {}
+T {start switch} 1240 3640 0 0 0.2 0.2 {}
+T {Q diode} 1440 3640 0 0 0.2 0.2 {}
+T {400 nA into Q} 40 3940 0 0 0.2 0.2 {}
 T {start switch} 240 3940 0 0 0.2 0.2 {}
-T {The pass device mirrors M39 at 1:100, and a slope servo on C7 sets its current for about 0.3 V/us at any load and rail slope while X1 is held near its operating point. M39 stays connected for about 1 us after the release, so the pass current falls to the load before X2 is left to the loop.} 0 4060 0 0 0.2 0.2 {}
-T {wire loads} 0 4300 0 0 0.25 0.25 {}
+T {0.34 pF slope sense} 440 3940 0 0 0.2 0.2 {}
+T {CS diode} 640 3940 0 0 0.2 0.2 {}
+T {25 nA keeps CS at threshold} 840 3940 0 0 0.2 0.2 {}
+T {4 x CS out of Q} 1040 3940 0 0 0.2 0.2 {}
+T {48 units, 1.2 uA plus the Miller current} 1240 3940 0 0 0.2 0.2 {}
+T {start switch} 1440 3940 0 0 0.2 0.2 {}
+T {1.2 uA into X1} 40 4240 0 0 0.2 0.2 {}
+T {start switch} 240 4240 0 0 0.2 0.2 {}
+T {The pass device mirrors M45 at 1:100, and a slope servo on C7 sets its current for about 0.3 V/us at any load and rail slope while X1 is held near its operating point. M45 stays connected for about 1 us after the release, so the pass current falls to the load before X2 is left to the loop.} 0 4360 0 0 0.2 0.2 {}
+T {wire loads} 0 4600 0 0 0.25 0.25 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VRECT}
 C {ipin.sym} -300 40 0 0 {name=p2 lab=VREF06}
 C {ipin.sym} -300 80 0 0 {name=p3 lab=PB}
@@ -284,218 +290,257 @@ C {lab_pin.sym} 1420 2570 0 0 {name=p151 lab=VRECT}
 C {lab_pin.sym} 1380 2600 0 0 {name=p152 lab=PB}
 C {lab_pin.sym} 1420 2600 0 0 {name=p153 lab=VRECT}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2900 0 0 {name=M31 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2930 0 0 {name=p154 lab=STARTB}
+C {lab_pin.sym} 20 2930 0 0 {name=p154 lab=GB}
 C {lab_pin.sym} 20 2870 0 0 {name=p155 lab=VRECT}
-C {lab_pin.sym} -20 2900 0 0 {name=p156 lab=CN}
+C {lab_pin.sym} -20 2900 0 0 {name=p156 lab=G}
 C {lab_pin.sym} 20 2900 0 0 {name=p157 lab=VRECT}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 2900 0 0 {name=M32 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 2930 0 0 {name=p158 lab=STARTB}
-C {lab_pin.sym} 220 2870 0 0 {name=p159 lab=VRECT}
-C {lab_pin.sym} 180 2900 0 0 {name=p160 lab=BOK}
-C {lab_pin.sym} 220 2900 0 0 {name=p161 lab=VRECT}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 2900 0 0 {name=M33 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 2870 0 0 {name=p162 lab=STARTB}
-C {lab_pin.sym} 420 2930 0 0 {name=p163 lab=SNA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 2900 0 0 {name=M32 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2870 0 0 {name=p158 lab=GB}
+C {lab_pin.sym} 220 2930 0 0 {name=p159 lab=VSS}
+C {lab_pin.sym} 180 2900 0 0 {name=p160 lab=G}
+C {lab_pin.sym} 220 2900 0 0 {name=p161 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 2900 0 0 {name=M33 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2930 0 0 {name=p162 lab=SNP}
+C {lab_pin.sym} 420 2870 0 0 {name=p163 lab=VRECT}
 C {lab_pin.sym} 380 2900 0 0 {name=p164 lab=CN}
-C {lab_pin.sym} 420 2900 0 0 {name=p165 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 2900 0 0 {name=M34 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 2870 0 0 {name=p166 lab=SNA}
-C {lab_pin.sym} 620 2930 0 0 {name=p167 lab=VSS}
-C {lab_pin.sym} 580 2900 0 0 {name=p168 lab=BOK}
-C {lab_pin.sym} 620 2900 0 0 {name=p169 lab=VSS}
+C {lab_pin.sym} 420 2900 0 0 {name=p165 lab=VRECT}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 2900 0 0 {name=M34 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 2930 0 0 {name=p166 lab=STARTB}
+C {lab_pin.sym} 620 2870 0 0 {name=p167 lab=SNP}
+C {lab_pin.sym} 580 2900 0 0 {name=p168 lab=GB}
+C {lab_pin.sym} 620 2900 0 0 {name=p169 lab=VRECT}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 2900 0 0 {name=M35 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 2930 0 0 {name=p170 lab=START}
+C {lab_pin.sym} 820 2930 0 0 {name=p170 lab=STARTB}
 C {lab_pin.sym} 820 2870 0 0 {name=p171 lab=VRECT}
-C {lab_pin.sym} 780 2900 0 0 {name=p172 lab=STARTB}
+C {lab_pin.sym} 780 2900 0 0 {name=p172 lab=BOK}
 C {lab_pin.sym} 820 2900 0 0 {name=p173 lab=VRECT}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 2900 0 0 {name=M36 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 2870 0 0 {name=p174 lab=START}
-C {lab_pin.sym} 1020 2930 0 0 {name=p175 lab=VSS}
-C {lab_pin.sym} 980 2900 0 0 {name=p176 lab=STARTB}
+C {lab_pin.sym} 1020 2870 0 0 {name=p174 lab=STARTB}
+C {lab_pin.sym} 1020 2930 0 0 {name=p175 lab=SNA}
+C {lab_pin.sym} 980 2900 0 0 {name=p176 lab=CN}
 C {lab_pin.sym} 1020 2900 0 0 {name=p177 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2900 0 0 {name=M37 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 2870 0 0 {name=p178 lab=TX}
-C {lab_pin.sym} 1220 2930 0 0 {name=p179 lab=T1}
-C {lab_pin.sym} 1180 2900 0 0 {name=p180 lab=START}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2900 0 0 {name=M37 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2870 0 0 {name=p178 lab=STARTB}
+C {lab_pin.sym} 1220 2930 0 0 {name=p179 lab=SNA}
+C {lab_pin.sym} 1180 2900 0 0 {name=p180 lab=GB}
 C {lab_pin.sym} 1220 2900 0 0 {name=p181 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 2900 0 0 {name=M38 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 2870 0 0 {name=p182 lab=TX}
-C {lab_pin.sym} 1420 2930 0 0 {name=p183 lab=T0}
-C {lab_pin.sym} 1380 2900 0 0 {name=p184 lab=STARTB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 2900 0 0 {name=M38 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 2870 0 0 {name=p182 lab=SNA}
+C {lab_pin.sym} 1420 2930 0 0 {name=p183 lab=VSS}
+C {lab_pin.sym} 1380 2900 0 0 {name=p184 lab=BOK}
 C {lab_pin.sym} 1420 2900 0 0 {name=p185 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 3400 0 0 {name=M39 l=1.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 3430 0 0 {name=p186 lab=X2}
-C {lab_pin.sym} 20 3370 0 0 {name=p187 lab=SD}
-C {lab_pin.sym} -20 3400 0 0 {name=p188 lab=X2}
-C {lab_pin.sym} 20 3400 0 0 {name=p189 lab=VRECT}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 3400 0 0 {name=M40 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 3430 0 0 {name=p190 lab=SD}
-C {lab_pin.sym} 220 3370 0 0 {name=p191 lab=VRECT}
-C {lab_pin.sym} 180 3400 0 0 {name=p192 lab=DG}
-C {lab_pin.sym} 220 3400 0 0 {name=p193 lab=VRECT}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 3400 0 0 {name=M41 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 3370 0 0 {name=p194 lab=DG}
-C {lab_pin.sym} 420 3430 0 0 {name=p195 lab=VSS}
-C {lab_pin.sym} 380 3400 0 0 {name=p196 lab=START}
-C {lab_pin.sym} 420 3400 0 0 {name=p197 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 3400 0 0 {name=M42 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 3430 0 0 {name=p198 lab=DG}
-C {lab_pin.sym} 620 3370 0 0 {name=p199 lab=VRECT}
-C {lab_pin.sym} 580 3400 0 0 {name=p200 lab=PB}
-C {lab_pin.sym} 620 3400 0 0 {name=p201 lab=VRECT}
-C {sg13g2_pr/cap_cmim.sym} 800 3400 0 0 {name=C6 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 3370 0 0 {name=p202 lab=DG}
-C {lab_pin.sym} 800 3430 0 0 {name=p203 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 3400 0 0 {name=M43 l=4u w=1u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 3370 0 0 {name=p204 lab=X2}
-C {lab_pin.sym} 1020 3430 0 0 {name=p205 lab=SN1}
-C {lab_pin.sym} 980 3400 0 0 {name=p206 lab=Q}
-C {lab_pin.sym} 1020 3400 0 0 {name=p207 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3400 0 0 {name=M44 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 3370 0 0 {name=p208 lab=SN1}
-C {lab_pin.sym} 1220 3430 0 0 {name=p209 lab=VSS}
-C {lab_pin.sym} 1180 3400 0 0 {name=p210 lab=START}
-C {lab_pin.sym} 1220 3400 0 0 {name=p211 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 3400 0 0 {name=M45 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 3370 0 0 {name=p212 lab=Q}
-C {lab_pin.sym} 1420 3430 0 0 {name=p213 lab=VSS}
-C {lab_pin.sym} 1380 3400 0 0 {name=p214 lab=Q}
-C {lab_pin.sym} 1420 3400 0 0 {name=p215 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 3700 0 0 {name=M46 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 3730 0 0 {name=p216 lab=Q}
-C {lab_pin.sym} 20 3670 0 0 {name=p217 lab=QS}
-C {lab_pin.sym} -20 3700 0 0 {name=p218 lab=PB}
-C {lab_pin.sym} 20 3700 0 0 {name=p219 lab=VRECT}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 3700 0 0 {name=M47 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 3730 0 0 {name=p220 lab=QS}
-C {lab_pin.sym} 220 3670 0 0 {name=p221 lab=VRECT}
-C {lab_pin.sym} 180 3700 0 0 {name=p222 lab=STARTB}
-C {lab_pin.sym} 220 3700 0 0 {name=p223 lab=VRECT}
-C {sg13g2_pr/cap_cmim.sym} 400 3700 0 0 {name=C7 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 400 3670 0 0 {name=p224 lab=VDD12}
-C {lab_pin.sym} 400 3730 0 0 {name=p225 lab=CS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 3700 0 0 {name=M48 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 3670 0 0 {name=p226 lab=CS}
-C {lab_pin.sym} 620 3730 0 0 {name=p227 lab=VSS}
-C {lab_pin.sym} 580 3700 0 0 {name=p228 lab=CS}
-C {lab_pin.sym} 620 3700 0 0 {name=p229 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 3700 0 0 {name=M49 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 3730 0 0 {name=p230 lab=CS}
-C {lab_pin.sym} 820 3670 0 0 {name=p231 lab=VRECT}
-C {lab_pin.sym} 780 3700 0 0 {name=p232 lab=PB}
-C {lab_pin.sym} 820 3700 0 0 {name=p233 lab=VRECT}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 3700 0 0 {name=M50 l=4u w=1u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 3670 0 0 {name=p234 lab=Q}
-C {lab_pin.sym} 1020 3730 0 0 {name=p235 lab=VSS}
-C {lab_pin.sym} 980 3700 0 0 {name=p236 lab=CS}
-C {lab_pin.sym} 1020 3700 0 0 {name=p237 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3700 0 0 {name=M51 l=4u w=1u ng=1 m=48 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 3670 0 0 {name=p238 lab=X1}
-C {lab_pin.sym} 1220 3730 0 0 {name=p239 lab=PK}
-C {lab_pin.sym} 1180 3700 0 0 {name=p240 lab=X1}
-C {lab_pin.sym} 1220 3700 0 0 {name=p241 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 3700 0 0 {name=M52 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 3670 0 0 {name=p242 lab=PK}
-C {lab_pin.sym} 1420 3730 0 0 {name=p243 lab=VSS}
-C {lab_pin.sym} 1380 3700 0 0 {name=p244 lab=START}
-C {lab_pin.sym} 1420 3700 0 0 {name=p245 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 4000 0 0 {name=M53 l=1u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 4030 0 0 {name=p246 lab=X1}
-C {lab_pin.sym} 20 3970 0 0 {name=p247 lab=PKS}
-C {lab_pin.sym} -20 4000 0 0 {name=p248 lab=PB}
-C {lab_pin.sym} 20 4000 0 0 {name=p249 lab=VRECT}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 4000 0 0 {name=M54 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 4030 0 0 {name=p250 lab=PKS}
-C {lab_pin.sym} 220 3970 0 0 {name=p251 lab=VRECT}
-C {lab_pin.sym} 180 4000 0 0 {name=p252 lab=STARTB}
-C {lab_pin.sym} 220 4000 0 0 {name=p253 lab=VRECT}
-C {sg13g2_pr/cap_cpara.sym} 0 4500 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 4470 0 0 {name=p254 lab=FB}
-C {lab_pin.sym} 0 4530 0 0 {name=p255 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 4500 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 200 4470 0 0 {name=p256 lab=X1}
-C {lab_pin.sym} 200 4530 0 0 {name=p257 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 4500 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 400 4470 0 0 {name=p258 lab=X2}
-C {lab_pin.sym} 400 4530 0 0 {name=p259 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 4500 0 0 {name=C11 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 4470 0 0 {name=p260 lab=VH}
-C {lab_pin.sym} 600 4530 0 0 {name=p261 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 4500 0 0 {name=C12 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 800 4470 0 0 {name=p262 lab=TX}
-C {lab_pin.sym} 800 4530 0 0 {name=p263 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 4500 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1000 4470 0 0 {name=p264 lab=T1}
-C {lab_pin.sym} 1000 4530 0 0 {name=p265 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 4500 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1200 4470 0 0 {name=p266 lab=CO}
-C {lab_pin.sym} 1200 4530 0 0 {name=p267 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 4500 0 0 {name=C15 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1400 4470 0 0 {name=p268 lab=CN}
-C {lab_pin.sym} 1400 4530 0 0 {name=p269 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1600 4500 0 0 {name=C16 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1600 4470 0 0 {name=p270 lab=STARTB}
-C {lab_pin.sym} 1600 4530 0 0 {name=p271 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 4500 0 0 {name=C17 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1800 4470 0 0 {name=p272 lab=START}
-C {lab_pin.sym} 1800 4530 0 0 {name=p273 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2000 4500 0 0 {name=C18 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2000 4470 0 0 {name=p274 lab=G}
-C {lab_pin.sym} 2000 4530 0 0 {name=p275 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2200 4500 0 0 {name=C19 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2200 4470 0 0 {name=p276 lab=K}
-C {lab_pin.sym} 2200 4530 0 0 {name=p277 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2400 4500 0 0 {name=C20 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2400 4470 0 0 {name=p278 lab=Q}
-C {lab_pin.sym} 2400 4530 0 0 {name=p279 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2600 4500 0 0 {name=C21 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2600 4470 0 0 {name=p280 lab=CS}
-C {lab_pin.sym} 2600 4530 0 0 {name=p281 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2800 4500 0 0 {name=C22 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2800 4470 0 0 {name=p282 lab=SD}
-C {lab_pin.sym} 2800 4530 0 0 {name=p283 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3000 4500 0 0 {name=C23 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 3000 4470 0 0 {name=p284 lab=PK}
-C {lab_pin.sym} 3000 4530 0 0 {name=p285 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 4700 0 0 {name=C24 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 4670 0 0 {name=p286 lab=PKS}
-C {lab_pin.sym} 0 4730 0 0 {name=p287 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 4700 0 0 {name=C25 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 200 4670 0 0 {name=p288 lab=QS}
-C {lab_pin.sym} 200 4730 0 0 {name=p289 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 4700 0 0 {name=C26 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 400 4670 0 0 {name=p290 lab=SN1}
-C {lab_pin.sym} 400 4730 0 0 {name=p291 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 4700 0 0 {name=C27 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 600 4670 0 0 {name=p292 lab=CL}
-C {lab_pin.sym} 600 4730 0 0 {name=p293 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 4700 0 0 {name=C28 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 800 4670 0 0 {name=p294 lab=RC}
-C {lab_pin.sym} 800 4730 0 0 {name=p295 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 4700 0 0 {name=C29 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1000 4670 0 0 {name=p296 lab=RCS}
-C {lab_pin.sym} 1000 4730 0 0 {name=p297 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 4700 0 0 {name=C30 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1200 4670 0 0 {name=p298 lab=D1}
-C {lab_pin.sym} 1200 4730 0 0 {name=p299 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 4700 0 0 {name=C31 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1400 4670 0 0 {name=p300 lab=D2}
-C {lab_pin.sym} 1400 4730 0 0 {name=p301 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1600 4700 0 0 {name=C32 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1600 4670 0 0 {name=p302 lab=DS}
-C {lab_pin.sym} 1600 4730 0 0 {name=p303 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 4700 0 0 {name=C33 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1800 4670 0 0 {name=p304 lab=TAIL}
-C {lab_pin.sym} 1800 4730 0 0 {name=p305 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2000 4700 0 0 {name=C34 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2000 4670 0 0 {name=p306 lab=STAIL}
-C {lab_pin.sym} 2000 4730 0 0 {name=p307 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2200 4700 0 0 {name=C35 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2200 4670 0 0 {name=p308 lab=SA}
-C {lab_pin.sym} 2200 4730 0 0 {name=p309 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2400 4700 0 0 {name=C36 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2400 4670 0 0 {name=p310 lab=SB}
-C {lab_pin.sym} 2400 4730 0 0 {name=p311 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2600 4700 0 0 {name=C37 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2600 4670 0 0 {name=p312 lab=CLS}
-C {lab_pin.sym} 2600 4730 0 0 {name=p313 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3200 0 0 {name=M39 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3230 0 0 {name=p186 lab=START}
+C {lab_pin.sym} 20 3170 0 0 {name=p187 lab=VRECT}
+C {lab_pin.sym} -20 3200 0 0 {name=p188 lab=STARTB}
+C {lab_pin.sym} 20 3200 0 0 {name=p189 lab=VRECT}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 3200 0 0 {name=M40 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 3170 0 0 {name=p190 lab=START}
+C {lab_pin.sym} 220 3230 0 0 {name=p191 lab=VSS}
+C {lab_pin.sym} 180 3200 0 0 {name=p192 lab=STARTB}
+C {lab_pin.sym} 220 3200 0 0 {name=p193 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 3200 0 0 {name=M41 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 3170 0 0 {name=p194 lab=TX}
+C {lab_pin.sym} 420 3230 0 0 {name=p195 lab=T1}
+C {lab_pin.sym} 380 3200 0 0 {name=p196 lab=START}
+C {lab_pin.sym} 420 3200 0 0 {name=p197 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 3200 0 0 {name=M42 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 3170 0 0 {name=p198 lab=TX}
+C {lab_pin.sym} 620 3230 0 0 {name=p199 lab=T1}
+C {lab_pin.sym} 580 3200 0 0 {name=p200 lab=GB}
+C {lab_pin.sym} 620 3200 0 0 {name=p201 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 3200 0 0 {name=M43 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 3170 0 0 {name=p202 lab=TX}
+C {lab_pin.sym} 820 3230 0 0 {name=p203 lab=TM}
+C {lab_pin.sym} 780 3200 0 0 {name=p204 lab=STARTB}
+C {lab_pin.sym} 820 3200 0 0 {name=p205 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 3200 0 0 {name=M44 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 3170 0 0 {name=p206 lab=TM}
+C {lab_pin.sym} 1020 3230 0 0 {name=p207 lab=T0}
+C {lab_pin.sym} 980 3200 0 0 {name=p208 lab=G}
+C {lab_pin.sym} 1020 3200 0 0 {name=p209 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3700 0 0 {name=M45 l=1.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3730 0 0 {name=p210 lab=X2}
+C {lab_pin.sym} 20 3670 0 0 {name=p211 lab=SD}
+C {lab_pin.sym} -20 3700 0 0 {name=p212 lab=X2}
+C {lab_pin.sym} 20 3700 0 0 {name=p213 lab=VRECT}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 3700 0 0 {name=M46 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 3730 0 0 {name=p214 lab=SD}
+C {lab_pin.sym} 220 3670 0 0 {name=p215 lab=VRECT}
+C {lab_pin.sym} 180 3700 0 0 {name=p216 lab=DG}
+C {lab_pin.sym} 220 3700 0 0 {name=p217 lab=VRECT}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 3700 0 0 {name=M47 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 3670 0 0 {name=p218 lab=DG}
+C {lab_pin.sym} 420 3730 0 0 {name=p219 lab=VSS}
+C {lab_pin.sym} 380 3700 0 0 {name=p220 lab=START}
+C {lab_pin.sym} 420 3700 0 0 {name=p221 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 3700 0 0 {name=M48 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 3730 0 0 {name=p222 lab=DG}
+C {lab_pin.sym} 620 3670 0 0 {name=p223 lab=VRECT}
+C {lab_pin.sym} 580 3700 0 0 {name=p224 lab=PB}
+C {lab_pin.sym} 620 3700 0 0 {name=p225 lab=VRECT}
+C {sg13g2_pr/cap_cmim.sym} 800 3700 0 0 {name=C6 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 3670 0 0 {name=p226 lab=DG}
+C {lab_pin.sym} 800 3730 0 0 {name=p227 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 3700 0 0 {name=M49 l=4u w=1u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 3670 0 0 {name=p228 lab=X2}
+C {lab_pin.sym} 1020 3730 0 0 {name=p229 lab=SN1}
+C {lab_pin.sym} 980 3700 0 0 {name=p230 lab=Q}
+C {lab_pin.sym} 1020 3700 0 0 {name=p231 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3700 0 0 {name=M50 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 3670 0 0 {name=p232 lab=SN1}
+C {lab_pin.sym} 1220 3730 0 0 {name=p233 lab=VSS}
+C {lab_pin.sym} 1180 3700 0 0 {name=p234 lab=START}
+C {lab_pin.sym} 1220 3700 0 0 {name=p235 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 3700 0 0 {name=M51 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 3670 0 0 {name=p236 lab=Q}
+C {lab_pin.sym} 1420 3730 0 0 {name=p237 lab=VSS}
+C {lab_pin.sym} 1380 3700 0 0 {name=p238 lab=Q}
+C {lab_pin.sym} 1420 3700 0 0 {name=p239 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 4000 0 0 {name=M52 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4030 0 0 {name=p240 lab=Q}
+C {lab_pin.sym} 20 3970 0 0 {name=p241 lab=QS}
+C {lab_pin.sym} -20 4000 0 0 {name=p242 lab=PB}
+C {lab_pin.sym} 20 4000 0 0 {name=p243 lab=VRECT}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 4000 0 0 {name=M53 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 4030 0 0 {name=p244 lab=QS}
+C {lab_pin.sym} 220 3970 0 0 {name=p245 lab=VRECT}
+C {lab_pin.sym} 180 4000 0 0 {name=p246 lab=STARTB}
+C {lab_pin.sym} 220 4000 0 0 {name=p247 lab=VRECT}
+C {sg13g2_pr/cap_cmim.sym} 400 4000 0 0 {name=C7 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 3970 0 0 {name=p248 lab=VDD12}
+C {lab_pin.sym} 400 4030 0 0 {name=p249 lab=CS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 4000 0 0 {name=M54 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 3970 0 0 {name=p250 lab=CS}
+C {lab_pin.sym} 620 4030 0 0 {name=p251 lab=VSS}
+C {lab_pin.sym} 580 4000 0 0 {name=p252 lab=CS}
+C {lab_pin.sym} 620 4000 0 0 {name=p253 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 4000 0 0 {name=M55 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 4030 0 0 {name=p254 lab=CS}
+C {lab_pin.sym} 820 3970 0 0 {name=p255 lab=VRECT}
+C {lab_pin.sym} 780 4000 0 0 {name=p256 lab=PB}
+C {lab_pin.sym} 820 4000 0 0 {name=p257 lab=VRECT}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 4000 0 0 {name=M56 l=4u w=1u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 3970 0 0 {name=p258 lab=Q}
+C {lab_pin.sym} 1020 4030 0 0 {name=p259 lab=VSS}
+C {lab_pin.sym} 980 4000 0 0 {name=p260 lab=CS}
+C {lab_pin.sym} 1020 4000 0 0 {name=p261 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 4000 0 0 {name=M57 l=4u w=1u ng=1 m=48 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 3970 0 0 {name=p262 lab=X1}
+C {lab_pin.sym} 1220 4030 0 0 {name=p263 lab=PK}
+C {lab_pin.sym} 1180 4000 0 0 {name=p264 lab=X1}
+C {lab_pin.sym} 1220 4000 0 0 {name=p265 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 4000 0 0 {name=M58 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 3970 0 0 {name=p266 lab=PK}
+C {lab_pin.sym} 1420 4030 0 0 {name=p267 lab=VSS}
+C {lab_pin.sym} 1380 4000 0 0 {name=p268 lab=START}
+C {lab_pin.sym} 1420 4000 0 0 {name=p269 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 4300 0 0 {name=M59 l=1u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4330 0 0 {name=p270 lab=X1}
+C {lab_pin.sym} 20 4270 0 0 {name=p271 lab=PKS}
+C {lab_pin.sym} -20 4300 0 0 {name=p272 lab=PB}
+C {lab_pin.sym} 20 4300 0 0 {name=p273 lab=VRECT}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 4300 0 0 {name=M60 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 4330 0 0 {name=p274 lab=PKS}
+C {lab_pin.sym} 220 4270 0 0 {name=p275 lab=VRECT}
+C {lab_pin.sym} 180 4300 0 0 {name=p276 lab=STARTB}
+C {lab_pin.sym} 220 4300 0 0 {name=p277 lab=VRECT}
+C {sg13g2_pr/cap_cpara.sym} 0 4800 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 4770 0 0 {name=p278 lab=FB}
+C {lab_pin.sym} 0 4830 0 0 {name=p279 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 200 4800 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 200 4770 0 0 {name=p280 lab=X1}
+C {lab_pin.sym} 200 4830 0 0 {name=p281 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 400 4800 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 400 4770 0 0 {name=p282 lab=X2}
+C {lab_pin.sym} 400 4830 0 0 {name=p283 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 600 4800 0 0 {name=C11 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 600 4770 0 0 {name=p284 lab=VH}
+C {lab_pin.sym} 600 4830 0 0 {name=p285 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 800 4800 0 0 {name=C12 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 800 4770 0 0 {name=p286 lab=TX}
+C {lab_pin.sym} 800 4830 0 0 {name=p287 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1000 4800 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1000 4770 0 0 {name=p288 lab=T1}
+C {lab_pin.sym} 1000 4830 0 0 {name=p289 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 4800 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1200 4770 0 0 {name=p290 lab=CO}
+C {lab_pin.sym} 1200 4830 0 0 {name=p291 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1400 4800 0 0 {name=C15 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1400 4770 0 0 {name=p292 lab=CN}
+C {lab_pin.sym} 1400 4830 0 0 {name=p293 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1600 4800 0 0 {name=C16 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1600 4770 0 0 {name=p294 lab=STARTB}
+C {lab_pin.sym} 1600 4830 0 0 {name=p295 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1800 4800 0 0 {name=C17 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1800 4770 0 0 {name=p296 lab=START}
+C {lab_pin.sym} 1800 4830 0 0 {name=p297 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2000 4800 0 0 {name=C18 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2000 4770 0 0 {name=p298 lab=G}
+C {lab_pin.sym} 2000 4830 0 0 {name=p299 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2200 4800 0 0 {name=C19 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2200 4770 0 0 {name=p300 lab=K}
+C {lab_pin.sym} 2200 4830 0 0 {name=p301 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2400 4800 0 0 {name=C20 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2400 4770 0 0 {name=p302 lab=Q}
+C {lab_pin.sym} 2400 4830 0 0 {name=p303 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2600 4800 0 0 {name=C21 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2600 4770 0 0 {name=p304 lab=CS}
+C {lab_pin.sym} 2600 4830 0 0 {name=p305 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2800 4800 0 0 {name=C22 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2800 4770 0 0 {name=p306 lab=SD}
+C {lab_pin.sym} 2800 4830 0 0 {name=p307 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3000 4800 0 0 {name=C23 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3000 4770 0 0 {name=p308 lab=PK}
+C {lab_pin.sym} 3000 4830 0 0 {name=p309 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 0 5000 0 0 {name=C24 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 0 4970 0 0 {name=p310 lab=PKS}
+C {lab_pin.sym} 0 5030 0 0 {name=p311 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 200 5000 0 0 {name=C25 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 200 4970 0 0 {name=p312 lab=QS}
+C {lab_pin.sym} 200 5030 0 0 {name=p313 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 400 5000 0 0 {name=C26 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 400 4970 0 0 {name=p314 lab=SN1}
+C {lab_pin.sym} 400 5030 0 0 {name=p315 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 600 5000 0 0 {name=C27 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 600 4970 0 0 {name=p316 lab=CL}
+C {lab_pin.sym} 600 5030 0 0 {name=p317 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 800 5000 0 0 {name=C28 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 800 4970 0 0 {name=p318 lab=RC}
+C {lab_pin.sym} 800 5030 0 0 {name=p319 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1000 5000 0 0 {name=C29 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1000 4970 0 0 {name=p320 lab=RCS}
+C {lab_pin.sym} 1000 5030 0 0 {name=p321 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 5000 0 0 {name=C30 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1200 4970 0 0 {name=p322 lab=D1}
+C {lab_pin.sym} 1200 5030 0 0 {name=p323 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1400 5000 0 0 {name=C31 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1400 4970 0 0 {name=p324 lab=D2}
+C {lab_pin.sym} 1400 5030 0 0 {name=p325 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1600 5000 0 0 {name=C32 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1600 4970 0 0 {name=p326 lab=DS}
+C {lab_pin.sym} 1600 5030 0 0 {name=p327 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1800 5000 0 0 {name=C33 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1800 4970 0 0 {name=p328 lab=TAIL}
+C {lab_pin.sym} 1800 5030 0 0 {name=p329 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2000 5000 0 0 {name=C34 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2000 4970 0 0 {name=p330 lab=STAIL}
+C {lab_pin.sym} 2000 5030 0 0 {name=p331 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2200 5000 0 0 {name=C35 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2200 4970 0 0 {name=p332 lab=SA}
+C {lab_pin.sym} 2200 5030 0 0 {name=p333 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2400 5000 0 0 {name=C36 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2400 4970 0 0 {name=p334 lab=SB}
+C {lab_pin.sym} 2400 5030 0 0 {name=p335 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2600 5000 0 0 {name=C37 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2600 4970 0 0 {name=p336 lab=CLS}
+C {lab_pin.sym} 2600 5030 0 0 {name=p337 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2800 5000 0 0 {name=C38 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2800 4970 0 0 {name=p338 lab=GB}
+C {lab_pin.sym} 2800 5030 0 0 {name=p339 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3000 5000 0 0 {name=C39 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3000 4970 0 0 {name=p340 lab=SNP}
+C {lab_pin.sym} 3000 5030 0 0 {name=p341 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 0 5200 0 0 {name=C40 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 0 5170 0 0 {name=p342 lab=TM}
+C {lab_pin.sym} 0 5230 0 0 {name=p343 lab=VSS}
