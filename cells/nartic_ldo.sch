@@ -15,19 +15,17 @@ T {48 units, 1.76 uA at tt and 1.57 uA at ss, 105 C} 1040 -60 0 0 0.2 0.2 {}
 T {0.49 pF lead on T1} 1240 -60 0 0 0.2 0.2 {}
 T {FB is VDD12 / 4 and VH is VREF06 / 2, so both pairs keep their tails down to a rail of 1.1 V at ss and -40 C.} 0 60 0 0 0.2 0.2 {}
 T {error amplifier} 0 300 0 0 0.25 0.25 {}
-T {tail, 2 PB units, 200 nA} 40 440 0 0 0.2 0.2 {}
-T {1 Mohm, gm of a 25 nA pair with the slew of 200 nA} 240 440 0 0 0.2 0.2 {}
-T {matches R7} 440 440 0 0 0.2 0.2 {}
-T {pair on VH} 640 440 0 0 0.2 0.2 {}
-T {pair on FB, mirror diode side} 840 440 0 0 0.2 0.2 {}
-T {mirror diode} 1040 440 0 0 0.2 0.2 {}
-T {mirror output, drives X1} 1240 440 0 0 0.2 0.2 {}
-T {outer Miller, 2.7 pF} 1440 440 0 0 0.2 0.2 {}
-T {4 units, 200 nA at balance} 40 740 0 0 0.2 0.2 {}
-T {pmos diode} 240 740 0 0 0.2 0.2 {}
-T {x2 mirror, 400 nA into X2} 440 740 0 0 0.2 0.2 {}
-T {4 NB units, X2 sink} 640 740 0 0 0.2 0.2 {}
-T {inner Miller across the pass device, 0.79 pF} 840 740 0 0 0.2 0.2 {}
+T {tail, PB unit, 100 nA} 40 440 0 0 0.2 0.2 {}
+T {pair on VH, 80 um2 for 1 mV of mismatch} 240 440 0 0 0.2 0.2 {}
+T {pair on FB, mirror diode side} 440 440 0 0 0.2 0.2 {}
+T {mirror diode, 64 um2, the FB offset counts 4 times at VDD12} 640 440 0 0 0.2 0.2 {}
+T {mirror output, drives X1} 840 440 0 0 0.2 0.2 {}
+T {outer Miller, 5.1 pF} 1040 440 0 0 0.2 0.2 {}
+T {4 units, 200 nA at balance} 1240 440 0 0 0.2 0.2 {}
+T {pmos diode} 1440 440 0 0 0.2 0.2 {}
+T {x2 mirror, 400 nA into X2} 40 740 0 0 0.2 0.2 {}
+T {4 NB units, X2 sink} 240 740 0 0 0.2 0.2 {}
+T {inner Miller across the pass device, 0.79 pF} 440 740 0 0 0.2 0.2 {}
 T {pass device, hold and load} 0 1000 0 0 0.25 0.25 {}
 T {pass, 40 mV dropout at 20 uA} 40 1140 0 0 0.2 0.2 {}
 T {holds the pass gate at VRECT until BOK} 240 1140 0 0 0.2 0.2 {}
@@ -121,426 +119,414 @@ C {lab_pin.sym} 1000 30 0 0 {name=p19 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C1 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=p20 lab=VDD12}
 C {lab_pin.sym} 1200 30 0 0 {name=p21 lab=T1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=M1 l=4u w=2u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=M1 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 530 0 0 {name=p22 lab=TAIL}
 C {lab_pin.sym} 20 470 0 0 {name=p23 lab=VRECT}
 C {lab_pin.sym} -20 500 0 0 {name=p24 lab=PB}
 C {lab_pin.sym} 20 500 0 0 {name=p25 lab=VRECT}
-C {sg13g2_pr/rhigh.sym} 200 500 0 0 {name=R7 w=0.5e-6 l=368e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 470 0 0 {name=p26 lab=TAIL}
-C {lab_pin.sym} 200 530 0 0 {name=p27 lab=SA}
-C {sg13g2_pr/rhigh.sym} 400 500 0 0 {name=R8 w=0.5e-6 l=368e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 470 0 0 {name=p28 lab=TAIL}
-C {lab_pin.sym} 400 530 0 0 {name=p29 lab=SB}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 500 0 0 {name=M2 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 530 0 0 {name=p30 lab=X1}
-C {lab_pin.sym} 620 470 0 0 {name=p31 lab=SA}
-C {lab_pin.sym} 580 500 0 0 {name=p32 lab=VH}
-C {lab_pin.sym} 620 500 0 0 {name=p33 lab=SA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 500 0 0 {name=M3 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 530 0 0 {name=p34 lab=D1}
-C {lab_pin.sym} 820 470 0 0 {name=p35 lab=SB}
-C {lab_pin.sym} 780 500 0 0 {name=p36 lab=FB}
-C {lab_pin.sym} 820 500 0 0 {name=p37 lab=SB}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 500 0 0 {name=M4 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 470 0 0 {name=p38 lab=D1}
-C {lab_pin.sym} 1020 530 0 0 {name=p39 lab=VSS}
-C {lab_pin.sym} 980 500 0 0 {name=p40 lab=D1}
-C {lab_pin.sym} 1020 500 0 0 {name=p41 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 500 0 0 {name=M5 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 470 0 0 {name=p42 lab=X1}
-C {lab_pin.sym} 1220 530 0 0 {name=p43 lab=VSS}
-C {lab_pin.sym} 1180 500 0 0 {name=p44 lab=D1}
-C {lab_pin.sym} 1220 500 0 0 {name=p45 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1400 500 0 0 {name=C2 model=cap_cmim w=42.4e-6 l=42.4e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 470 0 0 {name=p46 lab=VDD12}
-C {lab_pin.sym} 1400 530 0 0 {name=p47 lab=X1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=M6 l=4u w=1u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 0 {name=p48 lab=D2}
-C {lab_pin.sym} 20 830 0 0 {name=p49 lab=VSS}
-C {lab_pin.sym} -20 800 0 0 {name=p50 lab=X1}
-C {lab_pin.sym} 20 800 0 0 {name=p51 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 800 0 0 {name=M7 l=4u w=2u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 830 0 0 {name=p52 lab=D2}
-C {lab_pin.sym} 220 770 0 0 {name=p53 lab=VRECT}
-C {lab_pin.sym} 180 800 0 0 {name=p54 lab=D2}
-C {lab_pin.sym} 220 800 0 0 {name=p55 lab=VRECT}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 800 0 0 {name=M8 l=4u w=2u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 830 0 0 {name=p56 lab=X2}
-C {lab_pin.sym} 420 770 0 0 {name=p57 lab=VRECT}
-C {lab_pin.sym} 380 800 0 0 {name=p58 lab=D2}
-C {lab_pin.sym} 420 800 0 0 {name=p59 lab=VRECT}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 800 0 0 {name=M9 l=4u w=1u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 770 0 0 {name=p60 lab=X2}
-C {lab_pin.sym} 620 830 0 0 {name=p61 lab=VSS}
-C {lab_pin.sym} 580 800 0 0 {name=p62 lab=NB}
-C {lab_pin.sym} 620 800 0 0 {name=p63 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 800 800 0 0 {name=C3 model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 770 0 0 {name=p64 lab=VDD12}
-C {lab_pin.sym} 800 830 0 0 {name=p65 lab=X2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 500 0 0 {name=M2 l=4u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 530 0 0 {name=p26 lab=X1}
+C {lab_pin.sym} 220 470 0 0 {name=p27 lab=TAIL}
+C {lab_pin.sym} 180 500 0 0 {name=p28 lab=VH}
+C {lab_pin.sym} 220 500 0 0 {name=p29 lab=TAIL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 500 0 0 {name=M3 l=4u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 530 0 0 {name=p30 lab=D1}
+C {lab_pin.sym} 420 470 0 0 {name=p31 lab=TAIL}
+C {lab_pin.sym} 380 500 0 0 {name=p32 lab=FB}
+C {lab_pin.sym} 420 500 0 0 {name=p33 lab=TAIL}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 500 0 0 {name=M4 l=16u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 470 0 0 {name=p34 lab=D1}
+C {lab_pin.sym} 620 530 0 0 {name=p35 lab=VSS}
+C {lab_pin.sym} 580 500 0 0 {name=p36 lab=D1}
+C {lab_pin.sym} 620 500 0 0 {name=p37 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 500 0 0 {name=M5 l=16u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 470 0 0 {name=p38 lab=X1}
+C {lab_pin.sym} 820 530 0 0 {name=p39 lab=VSS}
+C {lab_pin.sym} 780 500 0 0 {name=p40 lab=D1}
+C {lab_pin.sym} 820 500 0 0 {name=p41 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1000 500 0 0 {name=C2 model=cap_cmim w=58.4e-6 l=58.4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 470 0 0 {name=p42 lab=VDD12}
+C {lab_pin.sym} 1000 530 0 0 {name=p43 lab=X1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 500 0 0 {name=M6 l=4u w=1u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 470 0 0 {name=p44 lab=D2}
+C {lab_pin.sym} 1220 530 0 0 {name=p45 lab=VSS}
+C {lab_pin.sym} 1180 500 0 0 {name=p46 lab=X1}
+C {lab_pin.sym} 1220 500 0 0 {name=p47 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 500 0 0 {name=M7 l=4u w=2u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 530 0 0 {name=p48 lab=D2}
+C {lab_pin.sym} 1420 470 0 0 {name=p49 lab=VRECT}
+C {lab_pin.sym} 1380 500 0 0 {name=p50 lab=D2}
+C {lab_pin.sym} 1420 500 0 0 {name=p51 lab=VRECT}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=M8 l=4u w=2u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 830 0 0 {name=p52 lab=X2}
+C {lab_pin.sym} 20 770 0 0 {name=p53 lab=VRECT}
+C {lab_pin.sym} -20 800 0 0 {name=p54 lab=D2}
+C {lab_pin.sym} 20 800 0 0 {name=p55 lab=VRECT}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 800 0 0 {name=M9 l=4u w=1u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 770 0 0 {name=p56 lab=X2}
+C {lab_pin.sym} 220 830 0 0 {name=p57 lab=VSS}
+C {lab_pin.sym} 180 800 0 0 {name=p58 lab=NB}
+C {lab_pin.sym} 220 800 0 0 {name=p59 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 400 800 0 0 {name=C3 model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 770 0 0 {name=p60 lab=VDD12}
+C {lab_pin.sym} 400 830 0 0 {name=p61 lab=X2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=M10 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1230 0 0 {name=p66 lab=VDD12}
-C {lab_pin.sym} 20 1170 0 0 {name=p67 lab=VRECT}
-C {lab_pin.sym} -20 1200 0 0 {name=p68 lab=X2}
-C {lab_pin.sym} 20 1200 0 0 {name=p69 lab=VRECT}
+C {lab_pin.sym} 20 1230 0 0 {name=p62 lab=VDD12}
+C {lab_pin.sym} 20 1170 0 0 {name=p63 lab=VRECT}
+C {lab_pin.sym} -20 1200 0 0 {name=p64 lab=X2}
+C {lab_pin.sym} 20 1200 0 0 {name=p65 lab=VRECT}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 1200 0 0 {name=M11 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1230 0 0 {name=p70 lab=X2}
-C {lab_pin.sym} 220 1170 0 0 {name=p71 lab=VRECT}
-C {lab_pin.sym} 180 1200 0 0 {name=p72 lab=BOK}
-C {lab_pin.sym} 220 1200 0 0 {name=p73 lab=VRECT}
+C {lab_pin.sym} 220 1230 0 0 {name=p66 lab=X2}
+C {lab_pin.sym} 220 1170 0 0 {name=p67 lab=VRECT}
+C {lab_pin.sym} 180 1200 0 0 {name=p68 lab=BOK}
+C {lab_pin.sym} 220 1200 0 0 {name=p69 lab=VRECT}
 C {sg13g2_pr/cap_cmim.sym} 400 1200 0 0 {name=C4 model=cap_cmim w=129.1e-6 l=129.1e-6 m=4 spiceprefix=X}
-C {lab_pin.sym} 400 1170 0 0 {name=p74 lab=VDD12}
-C {lab_pin.sym} 400 1230 0 0 {name=p75 lab=VSS}
+C {lab_pin.sym} 400 1170 0 0 {name=p70 lab=VDD12}
+C {lab_pin.sym} 400 1230 0 0 {name=p71 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1600 0 0 {name=M12 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1630 0 0 {name=p76 lab=RC}
-C {lab_pin.sym} 20 1570 0 0 {name=p77 lab=VRECT}
-C {lab_pin.sym} -20 1600 0 0 {name=p78 lab=RC}
-C {lab_pin.sym} 20 1600 0 0 {name=p79 lab=VRECT}
+C {lab_pin.sym} 20 1630 0 0 {name=p72 lab=RC}
+C {lab_pin.sym} 20 1570 0 0 {name=p73 lab=VRECT}
+C {lab_pin.sym} -20 1600 0 0 {name=p74 lab=RC}
+C {lab_pin.sym} 20 1600 0 0 {name=p75 lab=VRECT}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 1600 0 0 {name=M13 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1630 0 0 {name=p80 lab=RCS}
-C {lab_pin.sym} 220 1570 0 0 {name=p81 lab=RC}
-C {lab_pin.sym} 180 1600 0 0 {name=p82 lab=RCS}
-C {lab_pin.sym} 220 1600 0 0 {name=p83 lab=RC}
+C {lab_pin.sym} 220 1630 0 0 {name=p76 lab=RCS}
+C {lab_pin.sym} 220 1570 0 0 {name=p77 lab=RC}
+C {lab_pin.sym} 180 1600 0 0 {name=p78 lab=RCS}
+C {lab_pin.sym} 220 1600 0 0 {name=p79 lab=RC}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 1600 0 0 {name=M14 l=16u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1570 0 0 {name=p84 lab=RCS}
-C {lab_pin.sym} 420 1630 0 0 {name=p85 lab=VSS}
-C {lab_pin.sym} 380 1600 0 0 {name=p86 lab=NB}
-C {lab_pin.sym} 420 1600 0 0 {name=p87 lab=VSS}
+C {lab_pin.sym} 420 1570 0 0 {name=p80 lab=RCS}
+C {lab_pin.sym} 420 1630 0 0 {name=p81 lab=VSS}
+C {lab_pin.sym} 380 1600 0 0 {name=p82 lab=NB}
+C {lab_pin.sym} 420 1600 0 0 {name=p83 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 1600 0 0 {name=M15 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 1630 0 0 {name=p88 lab=CL}
-C {lab_pin.sym} 620 1570 0 0 {name=p89 lab=X2}
-C {lab_pin.sym} 580 1600 0 0 {name=p90 lab=RCS}
-C {lab_pin.sym} 620 1600 0 0 {name=p91 lab=X2}
+C {lab_pin.sym} 620 1630 0 0 {name=p84 lab=CL}
+C {lab_pin.sym} 620 1570 0 0 {name=p85 lab=X2}
+C {lab_pin.sym} 580 1600 0 0 {name=p86 lab=RCS}
+C {lab_pin.sym} 620 1600 0 0 {name=p87 lab=X2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 1600 0 0 {name=M16 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1570 0 0 {name=p92 lab=CL}
-C {lab_pin.sym} 820 1630 0 0 {name=p93 lab=CLS}
-C {lab_pin.sym} 780 1600 0 0 {name=p94 lab=NB}
-C {lab_pin.sym} 820 1600 0 0 {name=p95 lab=VSS}
+C {lab_pin.sym} 820 1570 0 0 {name=p88 lab=CL}
+C {lab_pin.sym} 820 1630 0 0 {name=p89 lab=CLS}
+C {lab_pin.sym} 780 1600 0 0 {name=p90 lab=NB}
+C {lab_pin.sym} 820 1600 0 0 {name=p91 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1600 0 0 {name=M17 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 1570 0 0 {name=p96 lab=CLS}
-C {lab_pin.sym} 1020 1630 0 0 {name=p97 lab=VSS}
-C {lab_pin.sym} 980 1600 0 0 {name=p98 lab=BOK}
-C {lab_pin.sym} 1020 1600 0 0 {name=p99 lab=VSS}
+C {lab_pin.sym} 1020 1570 0 0 {name=p92 lab=CLS}
+C {lab_pin.sym} 1020 1630 0 0 {name=p93 lab=VSS}
+C {lab_pin.sym} 980 1600 0 0 {name=p94 lab=BOK}
+C {lab_pin.sym} 1020 1600 0 0 {name=p95 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 2100 0 0 {name=C5 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 2070 0 0 {name=p100 lab=VRECT}
-C {lab_pin.sym} 0 2130 0 0 {name=p101 lab=K}
+C {lab_pin.sym} 0 2070 0 0 {name=p96 lab=VRECT}
+C {lab_pin.sym} 0 2130 0 0 {name=p97 lab=K}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 2100 0 0 {name=M18 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 2130 0 0 {name=p102 lab=K}
-C {lab_pin.sym} 220 2070 0 0 {name=p103 lab=VRECT}
-C {lab_pin.sym} 180 2100 0 0 {name=p104 lab=PB}
-C {lab_pin.sym} 220 2100 0 0 {name=p105 lab=VRECT}
+C {lab_pin.sym} 220 2130 0 0 {name=p98 lab=K}
+C {lab_pin.sym} 220 2070 0 0 {name=p99 lab=VRECT}
+C {lab_pin.sym} 180 2100 0 0 {name=p100 lab=PB}
+C {lab_pin.sym} 220 2100 0 0 {name=p101 lab=VRECT}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 2100 0 0 {name=M19 l=4u w=1u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 2070 0 0 {name=p106 lab=K}
-C {lab_pin.sym} 420 2130 0 0 {name=p107 lab=VSS}
-C {lab_pin.sym} 380 2100 0 0 {name=p108 lab=K}
-C {lab_pin.sym} 420 2100 0 0 {name=p109 lab=VSS}
+C {lab_pin.sym} 420 2070 0 0 {name=p102 lab=K}
+C {lab_pin.sym} 420 2130 0 0 {name=p103 lab=VSS}
+C {lab_pin.sym} 380 2100 0 0 {name=p104 lab=K}
+C {lab_pin.sym} 420 2100 0 0 {name=p105 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 2100 0 0 {name=M20 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 2070 0 0 {name=p110 lab=G}
-C {lab_pin.sym} 620 2130 0 0 {name=p111 lab=VSS}
-C {lab_pin.sym} 580 2100 0 0 {name=p112 lab=K}
-C {lab_pin.sym} 620 2100 0 0 {name=p113 lab=VSS}
+C {lab_pin.sym} 620 2070 0 0 {name=p106 lab=G}
+C {lab_pin.sym} 620 2130 0 0 {name=p107 lab=VSS}
+C {lab_pin.sym} 580 2100 0 0 {name=p108 lab=K}
+C {lab_pin.sym} 620 2100 0 0 {name=p109 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 2100 0 0 {name=M21 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 2130 0 0 {name=p114 lab=G}
-C {lab_pin.sym} 820 2070 0 0 {name=p115 lab=VRECT}
-C {lab_pin.sym} 780 2100 0 0 {name=p116 lab=PB}
-C {lab_pin.sym} 820 2100 0 0 {name=p117 lab=VRECT}
+C {lab_pin.sym} 820 2130 0 0 {name=p110 lab=G}
+C {lab_pin.sym} 820 2070 0 0 {name=p111 lab=VRECT}
+C {lab_pin.sym} 780 2100 0 0 {name=p112 lab=PB}
+C {lab_pin.sym} 820 2100 0 0 {name=p113 lab=VRECT}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 2100 0 0 {name=M22 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 2130 0 0 {name=p118 lab=X2}
-C {lab_pin.sym} 1020 2070 0 0 {name=p119 lab=VRECT}
-C {lab_pin.sym} 980 2100 0 0 {name=p120 lab=G}
-C {lab_pin.sym} 1020 2100 0 0 {name=p121 lab=VRECT}
+C {lab_pin.sym} 1020 2130 0 0 {name=p114 lab=X2}
+C {lab_pin.sym} 1020 2070 0 0 {name=p115 lab=VRECT}
+C {lab_pin.sym} 980 2100 0 0 {name=p116 lab=G}
+C {lab_pin.sym} 1020 2100 0 0 {name=p117 lab=VRECT}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2600 0 0 {name=M23 l=4u w=2u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2630 0 0 {name=p122 lab=STAIL}
-C {lab_pin.sym} 20 2570 0 0 {name=p123 lab=VRECT}
-C {lab_pin.sym} -20 2600 0 0 {name=p124 lab=PB}
-C {lab_pin.sym} 20 2600 0 0 {name=p125 lab=VRECT}
+C {lab_pin.sym} 20 2630 0 0 {name=p118 lab=STAIL}
+C {lab_pin.sym} 20 2570 0 0 {name=p119 lab=VRECT}
+C {lab_pin.sym} -20 2600 0 0 {name=p120 lab=PB}
+C {lab_pin.sym} 20 2600 0 0 {name=p121 lab=VRECT}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 2600 0 0 {name=M24 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 2630 0 0 {name=p126 lab=CO}
-C {lab_pin.sym} 220 2570 0 0 {name=p127 lab=STAIL}
-C {lab_pin.sym} 180 2600 0 0 {name=p128 lab=VH}
-C {lab_pin.sym} 220 2600 0 0 {name=p129 lab=STAIL}
+C {lab_pin.sym} 220 2630 0 0 {name=p122 lab=CO}
+C {lab_pin.sym} 220 2570 0 0 {name=p123 lab=STAIL}
+C {lab_pin.sym} 180 2600 0 0 {name=p124 lab=VH}
+C {lab_pin.sym} 220 2600 0 0 {name=p125 lab=STAIL}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 2600 0 0 {name=M25 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 2630 0 0 {name=p130 lab=DS}
-C {lab_pin.sym} 420 2570 0 0 {name=p131 lab=STAIL}
-C {lab_pin.sym} 380 2600 0 0 {name=p132 lab=TX}
-C {lab_pin.sym} 420 2600 0 0 {name=p133 lab=STAIL}
+C {lab_pin.sym} 420 2630 0 0 {name=p126 lab=DS}
+C {lab_pin.sym} 420 2570 0 0 {name=p127 lab=STAIL}
+C {lab_pin.sym} 380 2600 0 0 {name=p128 lab=TX}
+C {lab_pin.sym} 420 2600 0 0 {name=p129 lab=STAIL}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 2600 0 0 {name=M26 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 2570 0 0 {name=p134 lab=DS}
-C {lab_pin.sym} 620 2630 0 0 {name=p135 lab=VSS}
-C {lab_pin.sym} 580 2600 0 0 {name=p136 lab=DS}
-C {lab_pin.sym} 620 2600 0 0 {name=p137 lab=VSS}
+C {lab_pin.sym} 620 2570 0 0 {name=p130 lab=DS}
+C {lab_pin.sym} 620 2630 0 0 {name=p131 lab=VSS}
+C {lab_pin.sym} 580 2600 0 0 {name=p132 lab=DS}
+C {lab_pin.sym} 620 2600 0 0 {name=p133 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 2600 0 0 {name=M27 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 2570 0 0 {name=p138 lab=CO}
-C {lab_pin.sym} 820 2630 0 0 {name=p139 lab=VSS}
-C {lab_pin.sym} 780 2600 0 0 {name=p140 lab=DS}
-C {lab_pin.sym} 820 2600 0 0 {name=p141 lab=VSS}
+C {lab_pin.sym} 820 2570 0 0 {name=p134 lab=CO}
+C {lab_pin.sym} 820 2630 0 0 {name=p135 lab=VSS}
+C {lab_pin.sym} 780 2600 0 0 {name=p136 lab=DS}
+C {lab_pin.sym} 820 2600 0 0 {name=p137 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 2600 0 0 {name=M28 l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 2570 0 0 {name=p142 lab=CO}
-C {lab_pin.sym} 1020 2630 0 0 {name=p143 lab=VSS}
-C {lab_pin.sym} 980 2600 0 0 {name=p144 lab=NB}
-C {lab_pin.sym} 1020 2600 0 0 {name=p145 lab=VSS}
+C {lab_pin.sym} 1020 2570 0 0 {name=p138 lab=CO}
+C {lab_pin.sym} 1020 2630 0 0 {name=p139 lab=VSS}
+C {lab_pin.sym} 980 2600 0 0 {name=p140 lab=NB}
+C {lab_pin.sym} 1020 2600 0 0 {name=p141 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2600 0 0 {name=M29 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 2570 0 0 {name=p146 lab=CN}
-C {lab_pin.sym} 1220 2630 0 0 {name=p147 lab=VSS}
-C {lab_pin.sym} 1180 2600 0 0 {name=p148 lab=CO}
-C {lab_pin.sym} 1220 2600 0 0 {name=p149 lab=VSS}
+C {lab_pin.sym} 1220 2570 0 0 {name=p142 lab=CN}
+C {lab_pin.sym} 1220 2630 0 0 {name=p143 lab=VSS}
+C {lab_pin.sym} 1180 2600 0 0 {name=p144 lab=CO}
+C {lab_pin.sym} 1220 2600 0 0 {name=p145 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 2600 0 0 {name=M30 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 2630 0 0 {name=p150 lab=CN}
-C {lab_pin.sym} 1420 2570 0 0 {name=p151 lab=VRECT}
-C {lab_pin.sym} 1380 2600 0 0 {name=p152 lab=PB}
-C {lab_pin.sym} 1420 2600 0 0 {name=p153 lab=VRECT}
+C {lab_pin.sym} 1420 2630 0 0 {name=p146 lab=CN}
+C {lab_pin.sym} 1420 2570 0 0 {name=p147 lab=VRECT}
+C {lab_pin.sym} 1380 2600 0 0 {name=p148 lab=PB}
+C {lab_pin.sym} 1420 2600 0 0 {name=p149 lab=VRECT}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2900 0 0 {name=M31 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2930 0 0 {name=p154 lab=GB}
-C {lab_pin.sym} 20 2870 0 0 {name=p155 lab=VRECT}
-C {lab_pin.sym} -20 2900 0 0 {name=p156 lab=G}
-C {lab_pin.sym} 20 2900 0 0 {name=p157 lab=VRECT}
+C {lab_pin.sym} 20 2930 0 0 {name=p150 lab=GB}
+C {lab_pin.sym} 20 2870 0 0 {name=p151 lab=VRECT}
+C {lab_pin.sym} -20 2900 0 0 {name=p152 lab=G}
+C {lab_pin.sym} 20 2900 0 0 {name=p153 lab=VRECT}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 2900 0 0 {name=M32 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 2870 0 0 {name=p158 lab=GB}
-C {lab_pin.sym} 220 2930 0 0 {name=p159 lab=VSS}
-C {lab_pin.sym} 180 2900 0 0 {name=p160 lab=G}
-C {lab_pin.sym} 220 2900 0 0 {name=p161 lab=VSS}
+C {lab_pin.sym} 220 2870 0 0 {name=p154 lab=GB}
+C {lab_pin.sym} 220 2930 0 0 {name=p155 lab=VSS}
+C {lab_pin.sym} 180 2900 0 0 {name=p156 lab=G}
+C {lab_pin.sym} 220 2900 0 0 {name=p157 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 2900 0 0 {name=M33 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 2930 0 0 {name=p162 lab=SNP}
-C {lab_pin.sym} 420 2870 0 0 {name=p163 lab=VRECT}
-C {lab_pin.sym} 380 2900 0 0 {name=p164 lab=CN}
-C {lab_pin.sym} 420 2900 0 0 {name=p165 lab=VRECT}
+C {lab_pin.sym} 420 2930 0 0 {name=p158 lab=SNP}
+C {lab_pin.sym} 420 2870 0 0 {name=p159 lab=VRECT}
+C {lab_pin.sym} 380 2900 0 0 {name=p160 lab=CN}
+C {lab_pin.sym} 420 2900 0 0 {name=p161 lab=VRECT}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 2900 0 0 {name=M34 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 2930 0 0 {name=p166 lab=STARTB}
-C {lab_pin.sym} 620 2870 0 0 {name=p167 lab=SNP}
-C {lab_pin.sym} 580 2900 0 0 {name=p168 lab=GB}
-C {lab_pin.sym} 620 2900 0 0 {name=p169 lab=VRECT}
+C {lab_pin.sym} 620 2930 0 0 {name=p162 lab=STARTB}
+C {lab_pin.sym} 620 2870 0 0 {name=p163 lab=SNP}
+C {lab_pin.sym} 580 2900 0 0 {name=p164 lab=GB}
+C {lab_pin.sym} 620 2900 0 0 {name=p165 lab=VRECT}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 2900 0 0 {name=M35 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 2930 0 0 {name=p170 lab=STARTB}
-C {lab_pin.sym} 820 2870 0 0 {name=p171 lab=VRECT}
-C {lab_pin.sym} 780 2900 0 0 {name=p172 lab=BOK}
-C {lab_pin.sym} 820 2900 0 0 {name=p173 lab=VRECT}
+C {lab_pin.sym} 820 2930 0 0 {name=p166 lab=STARTB}
+C {lab_pin.sym} 820 2870 0 0 {name=p167 lab=VRECT}
+C {lab_pin.sym} 780 2900 0 0 {name=p168 lab=BOK}
+C {lab_pin.sym} 820 2900 0 0 {name=p169 lab=VRECT}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 2900 0 0 {name=M36 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 2870 0 0 {name=p174 lab=STARTB}
-C {lab_pin.sym} 1020 2930 0 0 {name=p175 lab=SNA}
-C {lab_pin.sym} 980 2900 0 0 {name=p176 lab=CN}
-C {lab_pin.sym} 1020 2900 0 0 {name=p177 lab=VSS}
+C {lab_pin.sym} 1020 2870 0 0 {name=p170 lab=STARTB}
+C {lab_pin.sym} 1020 2930 0 0 {name=p171 lab=SNA}
+C {lab_pin.sym} 980 2900 0 0 {name=p172 lab=CN}
+C {lab_pin.sym} 1020 2900 0 0 {name=p173 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2900 0 0 {name=M37 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 2870 0 0 {name=p178 lab=STARTB}
-C {lab_pin.sym} 1220 2930 0 0 {name=p179 lab=SNA}
-C {lab_pin.sym} 1180 2900 0 0 {name=p180 lab=GB}
-C {lab_pin.sym} 1220 2900 0 0 {name=p181 lab=VSS}
+C {lab_pin.sym} 1220 2870 0 0 {name=p174 lab=STARTB}
+C {lab_pin.sym} 1220 2930 0 0 {name=p175 lab=SNA}
+C {lab_pin.sym} 1180 2900 0 0 {name=p176 lab=GB}
+C {lab_pin.sym} 1220 2900 0 0 {name=p177 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 2900 0 0 {name=M38 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 2870 0 0 {name=p182 lab=SNA}
-C {lab_pin.sym} 1420 2930 0 0 {name=p183 lab=VSS}
-C {lab_pin.sym} 1380 2900 0 0 {name=p184 lab=BOK}
-C {lab_pin.sym} 1420 2900 0 0 {name=p185 lab=VSS}
+C {lab_pin.sym} 1420 2870 0 0 {name=p178 lab=SNA}
+C {lab_pin.sym} 1420 2930 0 0 {name=p179 lab=VSS}
+C {lab_pin.sym} 1380 2900 0 0 {name=p180 lab=BOK}
+C {lab_pin.sym} 1420 2900 0 0 {name=p181 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 3200 0 0 {name=M39 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 3230 0 0 {name=p186 lab=START}
-C {lab_pin.sym} 20 3170 0 0 {name=p187 lab=VRECT}
-C {lab_pin.sym} -20 3200 0 0 {name=p188 lab=STARTB}
-C {lab_pin.sym} 20 3200 0 0 {name=p189 lab=VRECT}
+C {lab_pin.sym} 20 3230 0 0 {name=p182 lab=START}
+C {lab_pin.sym} 20 3170 0 0 {name=p183 lab=VRECT}
+C {lab_pin.sym} -20 3200 0 0 {name=p184 lab=STARTB}
+C {lab_pin.sym} 20 3200 0 0 {name=p185 lab=VRECT}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 3200 0 0 {name=M40 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 3170 0 0 {name=p190 lab=START}
-C {lab_pin.sym} 220 3230 0 0 {name=p191 lab=VSS}
-C {lab_pin.sym} 180 3200 0 0 {name=p192 lab=STARTB}
-C {lab_pin.sym} 220 3200 0 0 {name=p193 lab=VSS}
+C {lab_pin.sym} 220 3170 0 0 {name=p186 lab=START}
+C {lab_pin.sym} 220 3230 0 0 {name=p187 lab=VSS}
+C {lab_pin.sym} 180 3200 0 0 {name=p188 lab=STARTB}
+C {lab_pin.sym} 220 3200 0 0 {name=p189 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 3200 0 0 {name=M41 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 3170 0 0 {name=p194 lab=TX}
-C {lab_pin.sym} 420 3230 0 0 {name=p195 lab=T1}
-C {lab_pin.sym} 380 3200 0 0 {name=p196 lab=START}
-C {lab_pin.sym} 420 3200 0 0 {name=p197 lab=VSS}
+C {lab_pin.sym} 420 3170 0 0 {name=p190 lab=TX}
+C {lab_pin.sym} 420 3230 0 0 {name=p191 lab=T1}
+C {lab_pin.sym} 380 3200 0 0 {name=p192 lab=START}
+C {lab_pin.sym} 420 3200 0 0 {name=p193 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 3200 0 0 {name=M42 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 3170 0 0 {name=p198 lab=TX}
-C {lab_pin.sym} 620 3230 0 0 {name=p199 lab=T1}
-C {lab_pin.sym} 580 3200 0 0 {name=p200 lab=GB}
-C {lab_pin.sym} 620 3200 0 0 {name=p201 lab=VSS}
+C {lab_pin.sym} 620 3170 0 0 {name=p194 lab=TX}
+C {lab_pin.sym} 620 3230 0 0 {name=p195 lab=T1}
+C {lab_pin.sym} 580 3200 0 0 {name=p196 lab=GB}
+C {lab_pin.sym} 620 3200 0 0 {name=p197 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 3200 0 0 {name=M43 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 3170 0 0 {name=p202 lab=TX}
-C {lab_pin.sym} 820 3230 0 0 {name=p203 lab=TM}
-C {lab_pin.sym} 780 3200 0 0 {name=p204 lab=STARTB}
-C {lab_pin.sym} 820 3200 0 0 {name=p205 lab=VSS}
+C {lab_pin.sym} 820 3170 0 0 {name=p198 lab=TX}
+C {lab_pin.sym} 820 3230 0 0 {name=p199 lab=TM}
+C {lab_pin.sym} 780 3200 0 0 {name=p200 lab=STARTB}
+C {lab_pin.sym} 820 3200 0 0 {name=p201 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 3200 0 0 {name=M44 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 3170 0 0 {name=p206 lab=TM}
-C {lab_pin.sym} 1020 3230 0 0 {name=p207 lab=T0}
-C {lab_pin.sym} 980 3200 0 0 {name=p208 lab=G}
-C {lab_pin.sym} 1020 3200 0 0 {name=p209 lab=VSS}
+C {lab_pin.sym} 1020 3170 0 0 {name=p202 lab=TM}
+C {lab_pin.sym} 1020 3230 0 0 {name=p203 lab=T0}
+C {lab_pin.sym} 980 3200 0 0 {name=p204 lab=G}
+C {lab_pin.sym} 1020 3200 0 0 {name=p205 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 3700 0 0 {name=M45 l=1.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 3730 0 0 {name=p210 lab=X2}
-C {lab_pin.sym} 20 3670 0 0 {name=p211 lab=SD}
-C {lab_pin.sym} -20 3700 0 0 {name=p212 lab=X2}
-C {lab_pin.sym} 20 3700 0 0 {name=p213 lab=VRECT}
+C {lab_pin.sym} 20 3730 0 0 {name=p206 lab=X2}
+C {lab_pin.sym} 20 3670 0 0 {name=p207 lab=SD}
+C {lab_pin.sym} -20 3700 0 0 {name=p208 lab=X2}
+C {lab_pin.sym} 20 3700 0 0 {name=p209 lab=VRECT}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 3700 0 0 {name=M46 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 3730 0 0 {name=p214 lab=SD}
-C {lab_pin.sym} 220 3670 0 0 {name=p215 lab=VRECT}
-C {lab_pin.sym} 180 3700 0 0 {name=p216 lab=DG}
-C {lab_pin.sym} 220 3700 0 0 {name=p217 lab=VRECT}
+C {lab_pin.sym} 220 3730 0 0 {name=p210 lab=SD}
+C {lab_pin.sym} 220 3670 0 0 {name=p211 lab=VRECT}
+C {lab_pin.sym} 180 3700 0 0 {name=p212 lab=DG}
+C {lab_pin.sym} 220 3700 0 0 {name=p213 lab=VRECT}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 3700 0 0 {name=M47 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 3670 0 0 {name=p218 lab=DG}
-C {lab_pin.sym} 420 3730 0 0 {name=p219 lab=VSS}
-C {lab_pin.sym} 380 3700 0 0 {name=p220 lab=START}
-C {lab_pin.sym} 420 3700 0 0 {name=p221 lab=VSS}
+C {lab_pin.sym} 420 3670 0 0 {name=p214 lab=DG}
+C {lab_pin.sym} 420 3730 0 0 {name=p215 lab=VSS}
+C {lab_pin.sym} 380 3700 0 0 {name=p216 lab=START}
+C {lab_pin.sym} 420 3700 0 0 {name=p217 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 3700 0 0 {name=M48 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 3730 0 0 {name=p222 lab=DG}
-C {lab_pin.sym} 620 3670 0 0 {name=p223 lab=VRECT}
-C {lab_pin.sym} 580 3700 0 0 {name=p224 lab=PB}
-C {lab_pin.sym} 620 3700 0 0 {name=p225 lab=VRECT}
+C {lab_pin.sym} 620 3730 0 0 {name=p218 lab=DG}
+C {lab_pin.sym} 620 3670 0 0 {name=p219 lab=VRECT}
+C {lab_pin.sym} 580 3700 0 0 {name=p220 lab=PB}
+C {lab_pin.sym} 620 3700 0 0 {name=p221 lab=VRECT}
 C {sg13g2_pr/cap_cmim.sym} 800 3700 0 0 {name=C6 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 3670 0 0 {name=p226 lab=DG}
-C {lab_pin.sym} 800 3730 0 0 {name=p227 lab=VSS}
+C {lab_pin.sym} 800 3670 0 0 {name=p222 lab=DG}
+C {lab_pin.sym} 800 3730 0 0 {name=p223 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 3700 0 0 {name=M49 l=4u w=1u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 3670 0 0 {name=p228 lab=X2}
-C {lab_pin.sym} 1020 3730 0 0 {name=p229 lab=SN1}
-C {lab_pin.sym} 980 3700 0 0 {name=p230 lab=Q}
-C {lab_pin.sym} 1020 3700 0 0 {name=p231 lab=VSS}
+C {lab_pin.sym} 1020 3670 0 0 {name=p224 lab=X2}
+C {lab_pin.sym} 1020 3730 0 0 {name=p225 lab=SN1}
+C {lab_pin.sym} 980 3700 0 0 {name=p226 lab=Q}
+C {lab_pin.sym} 1020 3700 0 0 {name=p227 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3700 0 0 {name=M50 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 3670 0 0 {name=p232 lab=SN1}
-C {lab_pin.sym} 1220 3730 0 0 {name=p233 lab=VSS}
-C {lab_pin.sym} 1180 3700 0 0 {name=p234 lab=START}
-C {lab_pin.sym} 1220 3700 0 0 {name=p235 lab=VSS}
+C {lab_pin.sym} 1220 3670 0 0 {name=p228 lab=SN1}
+C {lab_pin.sym} 1220 3730 0 0 {name=p229 lab=VSS}
+C {lab_pin.sym} 1180 3700 0 0 {name=p230 lab=START}
+C {lab_pin.sym} 1220 3700 0 0 {name=p231 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 3700 0 0 {name=M51 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 3670 0 0 {name=p236 lab=Q}
-C {lab_pin.sym} 1420 3730 0 0 {name=p237 lab=VSS}
-C {lab_pin.sym} 1380 3700 0 0 {name=p238 lab=Q}
-C {lab_pin.sym} 1420 3700 0 0 {name=p239 lab=VSS}
+C {lab_pin.sym} 1420 3670 0 0 {name=p232 lab=Q}
+C {lab_pin.sym} 1420 3730 0 0 {name=p233 lab=VSS}
+C {lab_pin.sym} 1380 3700 0 0 {name=p234 lab=Q}
+C {lab_pin.sym} 1420 3700 0 0 {name=p235 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 4000 0 0 {name=M52 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 4030 0 0 {name=p240 lab=Q}
-C {lab_pin.sym} 20 3970 0 0 {name=p241 lab=QS}
-C {lab_pin.sym} -20 4000 0 0 {name=p242 lab=PB}
-C {lab_pin.sym} 20 4000 0 0 {name=p243 lab=VRECT}
+C {lab_pin.sym} 20 4030 0 0 {name=p236 lab=Q}
+C {lab_pin.sym} 20 3970 0 0 {name=p237 lab=QS}
+C {lab_pin.sym} -20 4000 0 0 {name=p238 lab=PB}
+C {lab_pin.sym} 20 4000 0 0 {name=p239 lab=VRECT}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 4000 0 0 {name=M53 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 4030 0 0 {name=p244 lab=QS}
-C {lab_pin.sym} 220 3970 0 0 {name=p245 lab=VRECT}
-C {lab_pin.sym} 180 4000 0 0 {name=p246 lab=STARTB}
-C {lab_pin.sym} 220 4000 0 0 {name=p247 lab=VRECT}
+C {lab_pin.sym} 220 4030 0 0 {name=p240 lab=QS}
+C {lab_pin.sym} 220 3970 0 0 {name=p241 lab=VRECT}
+C {lab_pin.sym} 180 4000 0 0 {name=p242 lab=STARTB}
+C {lab_pin.sym} 220 4000 0 0 {name=p243 lab=VRECT}
 C {sg13g2_pr/cap_cmim.sym} 400 4000 0 0 {name=C7 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 400 3970 0 0 {name=p248 lab=VDD12}
-C {lab_pin.sym} 400 4030 0 0 {name=p249 lab=CS}
+C {lab_pin.sym} 400 3970 0 0 {name=p244 lab=VDD12}
+C {lab_pin.sym} 400 4030 0 0 {name=p245 lab=CS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 4000 0 0 {name=M54 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 3970 0 0 {name=p250 lab=CS}
-C {lab_pin.sym} 620 4030 0 0 {name=p251 lab=VSS}
-C {lab_pin.sym} 580 4000 0 0 {name=p252 lab=CS}
-C {lab_pin.sym} 620 4000 0 0 {name=p253 lab=VSS}
+C {lab_pin.sym} 620 3970 0 0 {name=p246 lab=CS}
+C {lab_pin.sym} 620 4030 0 0 {name=p247 lab=VSS}
+C {lab_pin.sym} 580 4000 0 0 {name=p248 lab=CS}
+C {lab_pin.sym} 620 4000 0 0 {name=p249 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 4000 0 0 {name=M55 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 4030 0 0 {name=p254 lab=CS}
-C {lab_pin.sym} 820 3970 0 0 {name=p255 lab=VRECT}
-C {lab_pin.sym} 780 4000 0 0 {name=p256 lab=PB}
-C {lab_pin.sym} 820 4000 0 0 {name=p257 lab=VRECT}
+C {lab_pin.sym} 820 4030 0 0 {name=p250 lab=CS}
+C {lab_pin.sym} 820 3970 0 0 {name=p251 lab=VRECT}
+C {lab_pin.sym} 780 4000 0 0 {name=p252 lab=PB}
+C {lab_pin.sym} 820 4000 0 0 {name=p253 lab=VRECT}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 4000 0 0 {name=M56 l=4u w=1u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 3970 0 0 {name=p258 lab=Q}
-C {lab_pin.sym} 1020 4030 0 0 {name=p259 lab=VSS}
-C {lab_pin.sym} 980 4000 0 0 {name=p260 lab=CS}
-C {lab_pin.sym} 1020 4000 0 0 {name=p261 lab=VSS}
+C {lab_pin.sym} 1020 3970 0 0 {name=p254 lab=Q}
+C {lab_pin.sym} 1020 4030 0 0 {name=p255 lab=VSS}
+C {lab_pin.sym} 980 4000 0 0 {name=p256 lab=CS}
+C {lab_pin.sym} 1020 4000 0 0 {name=p257 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 4000 0 0 {name=M57 l=4u w=1u ng=1 m=48 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 3970 0 0 {name=p262 lab=X1}
-C {lab_pin.sym} 1220 4030 0 0 {name=p263 lab=PK}
-C {lab_pin.sym} 1180 4000 0 0 {name=p264 lab=X1}
-C {lab_pin.sym} 1220 4000 0 0 {name=p265 lab=VSS}
+C {lab_pin.sym} 1220 3970 0 0 {name=p258 lab=X1}
+C {lab_pin.sym} 1220 4030 0 0 {name=p259 lab=PK}
+C {lab_pin.sym} 1180 4000 0 0 {name=p260 lab=X1}
+C {lab_pin.sym} 1220 4000 0 0 {name=p261 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 4000 0 0 {name=M58 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 3970 0 0 {name=p266 lab=PK}
-C {lab_pin.sym} 1420 4030 0 0 {name=p267 lab=VSS}
-C {lab_pin.sym} 1380 4000 0 0 {name=p268 lab=START}
-C {lab_pin.sym} 1420 4000 0 0 {name=p269 lab=VSS}
+C {lab_pin.sym} 1420 3970 0 0 {name=p262 lab=PK}
+C {lab_pin.sym} 1420 4030 0 0 {name=p263 lab=VSS}
+C {lab_pin.sym} 1380 4000 0 0 {name=p264 lab=START}
+C {lab_pin.sym} 1420 4000 0 0 {name=p265 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 4300 0 0 {name=M59 l=1u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 4330 0 0 {name=p270 lab=X1}
-C {lab_pin.sym} 20 4270 0 0 {name=p271 lab=PKS}
-C {lab_pin.sym} -20 4300 0 0 {name=p272 lab=PB}
-C {lab_pin.sym} 20 4300 0 0 {name=p273 lab=VRECT}
+C {lab_pin.sym} 20 4330 0 0 {name=p266 lab=X1}
+C {lab_pin.sym} 20 4270 0 0 {name=p267 lab=PKS}
+C {lab_pin.sym} -20 4300 0 0 {name=p268 lab=PB}
+C {lab_pin.sym} 20 4300 0 0 {name=p269 lab=VRECT}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 4300 0 0 {name=M60 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 4330 0 0 {name=p274 lab=PKS}
-C {lab_pin.sym} 220 4270 0 0 {name=p275 lab=VRECT}
-C {lab_pin.sym} 180 4300 0 0 {name=p276 lab=STARTB}
-C {lab_pin.sym} 220 4300 0 0 {name=p277 lab=VRECT}
+C {lab_pin.sym} 220 4330 0 0 {name=p270 lab=PKS}
+C {lab_pin.sym} 220 4270 0 0 {name=p271 lab=VRECT}
+C {lab_pin.sym} 180 4300 0 0 {name=p272 lab=STARTB}
+C {lab_pin.sym} 220 4300 0 0 {name=p273 lab=VRECT}
 C {sg13g2_pr/cap_cpara.sym} 0 4800 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 4770 0 0 {name=p278 lab=FB}
-C {lab_pin.sym} 0 4830 0 0 {name=p279 lab=VSS}
+C {lab_pin.sym} 0 4770 0 0 {name=p274 lab=FB}
+C {lab_pin.sym} 0 4830 0 0 {name=p275 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 200 4800 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 200 4770 0 0 {name=p280 lab=X1}
-C {lab_pin.sym} 200 4830 0 0 {name=p281 lab=VSS}
+C {lab_pin.sym} 200 4770 0 0 {name=p276 lab=X1}
+C {lab_pin.sym} 200 4830 0 0 {name=p277 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 400 4800 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 400 4770 0 0 {name=p282 lab=X2}
-C {lab_pin.sym} 400 4830 0 0 {name=p283 lab=VSS}
+C {lab_pin.sym} 400 4770 0 0 {name=p278 lab=X2}
+C {lab_pin.sym} 400 4830 0 0 {name=p279 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 600 4800 0 0 {name=C11 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 4770 0 0 {name=p284 lab=VH}
-C {lab_pin.sym} 600 4830 0 0 {name=p285 lab=VSS}
+C {lab_pin.sym} 600 4770 0 0 {name=p280 lab=VH}
+C {lab_pin.sym} 600 4830 0 0 {name=p281 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 800 4800 0 0 {name=C12 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 800 4770 0 0 {name=p286 lab=TX}
-C {lab_pin.sym} 800 4830 0 0 {name=p287 lab=VSS}
+C {lab_pin.sym} 800 4770 0 0 {name=p282 lab=TX}
+C {lab_pin.sym} 800 4830 0 0 {name=p283 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1000 4800 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1000 4770 0 0 {name=p288 lab=T1}
-C {lab_pin.sym} 1000 4830 0 0 {name=p289 lab=VSS}
+C {lab_pin.sym} 1000 4770 0 0 {name=p284 lab=T1}
+C {lab_pin.sym} 1000 4830 0 0 {name=p285 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1200 4800 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1200 4770 0 0 {name=p290 lab=CO}
-C {lab_pin.sym} 1200 4830 0 0 {name=p291 lab=VSS}
+C {lab_pin.sym} 1200 4770 0 0 {name=p286 lab=CO}
+C {lab_pin.sym} 1200 4830 0 0 {name=p287 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1400 4800 0 0 {name=C15 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1400 4770 0 0 {name=p292 lab=CN}
-C {lab_pin.sym} 1400 4830 0 0 {name=p293 lab=VSS}
+C {lab_pin.sym} 1400 4770 0 0 {name=p288 lab=CN}
+C {lab_pin.sym} 1400 4830 0 0 {name=p289 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1600 4800 0 0 {name=C16 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1600 4770 0 0 {name=p294 lab=STARTB}
-C {lab_pin.sym} 1600 4830 0 0 {name=p295 lab=VSS}
+C {lab_pin.sym} 1600 4770 0 0 {name=p290 lab=STARTB}
+C {lab_pin.sym} 1600 4830 0 0 {name=p291 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1800 4800 0 0 {name=C17 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1800 4770 0 0 {name=p296 lab=START}
-C {lab_pin.sym} 1800 4830 0 0 {name=p297 lab=VSS}
+C {lab_pin.sym} 1800 4770 0 0 {name=p292 lab=START}
+C {lab_pin.sym} 1800 4830 0 0 {name=p293 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2000 4800 0 0 {name=C18 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2000 4770 0 0 {name=p298 lab=G}
-C {lab_pin.sym} 2000 4830 0 0 {name=p299 lab=VSS}
+C {lab_pin.sym} 2000 4770 0 0 {name=p294 lab=G}
+C {lab_pin.sym} 2000 4830 0 0 {name=p295 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2200 4800 0 0 {name=C19 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2200 4770 0 0 {name=p300 lab=K}
-C {lab_pin.sym} 2200 4830 0 0 {name=p301 lab=VSS}
+C {lab_pin.sym} 2200 4770 0 0 {name=p296 lab=K}
+C {lab_pin.sym} 2200 4830 0 0 {name=p297 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2400 4800 0 0 {name=C20 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2400 4770 0 0 {name=p302 lab=Q}
-C {lab_pin.sym} 2400 4830 0 0 {name=p303 lab=VSS}
+C {lab_pin.sym} 2400 4770 0 0 {name=p298 lab=Q}
+C {lab_pin.sym} 2400 4830 0 0 {name=p299 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2600 4800 0 0 {name=C21 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2600 4770 0 0 {name=p304 lab=CS}
-C {lab_pin.sym} 2600 4830 0 0 {name=p305 lab=VSS}
+C {lab_pin.sym} 2600 4770 0 0 {name=p300 lab=CS}
+C {lab_pin.sym} 2600 4830 0 0 {name=p301 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2800 4800 0 0 {name=C22 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2800 4770 0 0 {name=p306 lab=SD}
-C {lab_pin.sym} 2800 4830 0 0 {name=p307 lab=VSS}
+C {lab_pin.sym} 2800 4770 0 0 {name=p302 lab=SD}
+C {lab_pin.sym} 2800 4830 0 0 {name=p303 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 3000 4800 0 0 {name=C23 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 3000 4770 0 0 {name=p308 lab=PK}
-C {lab_pin.sym} 3000 4830 0 0 {name=p309 lab=VSS}
+C {lab_pin.sym} 3000 4770 0 0 {name=p304 lab=PK}
+C {lab_pin.sym} 3000 4830 0 0 {name=p305 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 0 5000 0 0 {name=C24 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 4970 0 0 {name=p310 lab=PKS}
-C {lab_pin.sym} 0 5030 0 0 {name=p311 lab=VSS}
+C {lab_pin.sym} 0 4970 0 0 {name=p306 lab=PKS}
+C {lab_pin.sym} 0 5030 0 0 {name=p307 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 200 5000 0 0 {name=C25 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 200 4970 0 0 {name=p312 lab=QS}
-C {lab_pin.sym} 200 5030 0 0 {name=p313 lab=VSS}
+C {lab_pin.sym} 200 4970 0 0 {name=p308 lab=QS}
+C {lab_pin.sym} 200 5030 0 0 {name=p309 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 400 5000 0 0 {name=C26 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 400 4970 0 0 {name=p314 lab=SN1}
-C {lab_pin.sym} 400 5030 0 0 {name=p315 lab=VSS}
+C {lab_pin.sym} 400 4970 0 0 {name=p310 lab=SN1}
+C {lab_pin.sym} 400 5030 0 0 {name=p311 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 600 5000 0 0 {name=C27 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 600 4970 0 0 {name=p316 lab=CL}
-C {lab_pin.sym} 600 5030 0 0 {name=p317 lab=VSS}
+C {lab_pin.sym} 600 4970 0 0 {name=p312 lab=CL}
+C {lab_pin.sym} 600 5030 0 0 {name=p313 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 800 5000 0 0 {name=C28 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 800 4970 0 0 {name=p318 lab=RC}
-C {lab_pin.sym} 800 5030 0 0 {name=p319 lab=VSS}
+C {lab_pin.sym} 800 4970 0 0 {name=p314 lab=RC}
+C {lab_pin.sym} 800 5030 0 0 {name=p315 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1000 5000 0 0 {name=C29 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1000 4970 0 0 {name=p320 lab=RCS}
-C {lab_pin.sym} 1000 5030 0 0 {name=p321 lab=VSS}
+C {lab_pin.sym} 1000 4970 0 0 {name=p316 lab=RCS}
+C {lab_pin.sym} 1000 5030 0 0 {name=p317 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1200 5000 0 0 {name=C30 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1200 4970 0 0 {name=p322 lab=D1}
-C {lab_pin.sym} 1200 5030 0 0 {name=p323 lab=VSS}
+C {lab_pin.sym} 1200 4970 0 0 {name=p318 lab=D1}
+C {lab_pin.sym} 1200 5030 0 0 {name=p319 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1400 5000 0 0 {name=C31 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1400 4970 0 0 {name=p324 lab=D2}
-C {lab_pin.sym} 1400 5030 0 0 {name=p325 lab=VSS}
+C {lab_pin.sym} 1400 4970 0 0 {name=p320 lab=D2}
+C {lab_pin.sym} 1400 5030 0 0 {name=p321 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1600 5000 0 0 {name=C32 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1600 4970 0 0 {name=p326 lab=DS}
-C {lab_pin.sym} 1600 5030 0 0 {name=p327 lab=VSS}
+C {lab_pin.sym} 1600 4970 0 0 {name=p322 lab=DS}
+C {lab_pin.sym} 1600 5030 0 0 {name=p323 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1800 5000 0 0 {name=C33 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1800 4970 0 0 {name=p328 lab=TAIL}
-C {lab_pin.sym} 1800 5030 0 0 {name=p329 lab=VSS}
+C {lab_pin.sym} 1800 4970 0 0 {name=p324 lab=TAIL}
+C {lab_pin.sym} 1800 5030 0 0 {name=p325 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2000 5000 0 0 {name=C34 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2000 4970 0 0 {name=p330 lab=STAIL}
-C {lab_pin.sym} 2000 5030 0 0 {name=p331 lab=VSS}
+C {lab_pin.sym} 2000 4970 0 0 {name=p326 lab=STAIL}
+C {lab_pin.sym} 2000 5030 0 0 {name=p327 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2200 5000 0 0 {name=C35 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2200 4970 0 0 {name=p332 lab=SA}
-C {lab_pin.sym} 2200 5030 0 0 {name=p333 lab=VSS}
+C {lab_pin.sym} 2200 4970 0 0 {name=p328 lab=CLS}
+C {lab_pin.sym} 2200 5030 0 0 {name=p329 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2400 5000 0 0 {name=C36 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2400 4970 0 0 {name=p334 lab=SB}
-C {lab_pin.sym} 2400 5030 0 0 {name=p335 lab=VSS}
+C {lab_pin.sym} 2400 4970 0 0 {name=p330 lab=GB}
+C {lab_pin.sym} 2400 5030 0 0 {name=p331 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2600 5000 0 0 {name=C37 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2600 4970 0 0 {name=p336 lab=CLS}
-C {lab_pin.sym} 2600 5030 0 0 {name=p337 lab=VSS}
+C {lab_pin.sym} 2600 4970 0 0 {name=p332 lab=SNP}
+C {lab_pin.sym} 2600 5030 0 0 {name=p333 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2800 5000 0 0 {name=C38 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2800 4970 0 0 {name=p338 lab=GB}
-C {lab_pin.sym} 2800 5030 0 0 {name=p339 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3000 5000 0 0 {name=C39 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 3000 4970 0 0 {name=p340 lab=SNP}
-C {lab_pin.sym} 3000 5030 0 0 {name=p341 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 5200 0 0 {name=C40 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 5170 0 0 {name=p342 lab=TM}
-C {lab_pin.sym} 0 5230 0 0 {name=p343 lab=VSS}
+C {lab_pin.sym} 2800 4970 0 0 {name=p334 lab=TM}
+C {lab_pin.sym} 2800 5030 0 0 {name=p335 lab=VSS}
