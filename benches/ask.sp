@@ -18,12 +18,17 @@
 * on the rail, free down to no field and capped at the strongest. It starts
 * from a field near the answer and freezes at tfreeze, before the pauses.
 .param srv0 = {vrect > 3 ? 1 : 0.02}
+* FRZ runs the servo and ramps to 0 over the last microsecond before tfreeze.
+* The integrator's current is continuous: a conductance of 10 uS pulls INT
+* back inside 0 to 1 (anti-windup), so no switched current makes the solver
+* chatter where the servo rests on its floor or cap.
+VFRZ   FRZ 0 PWL(0 1 {tfreeze - 1u} 1 {tfreeze} 0)
 VTGT   TGT 0 {vrect}
 BERR   ERR 0 V = V(TGT) - V(VRECT)
 CINT   INT 0 1p IC={srv0}
-BINT   0 INT I = (time < {tfreeze}) * 2.3e-8 * V(ERR)
-+             * max(V(INT) < 1, V(ERR) < 0) * max(V(INT) > 0, V(ERR) > 0)
-BSRV   SRV 0 V = min(1, max(0, V(INT) + (time < {tfreeze}) * 0.07 * V(ERR)))
+BINT   0 INT I = V(FRZ) * 2.3e-8 * V(ERR)
++             - 1e-5 * (max(V(INT) - 1, 0) - max(-V(INT), 0))
+BSRV   SRV 0 V = min(1, max(0, V(INT) + V(FRZ) * 0.07 * V(ERR)))
 
 * pauses from 18 us, 18.88 us apart
 VPAU   PAU 0 PWL(0 1
@@ -66,12 +71,21 @@ CDOUT  DOUT 0 20f
 CCDN   CALDONE 0 20f
 RTXD   TXD 0 1k
 
-* started settled: the rail at the target, the limiter's level at most, set
-* on the storage capacitor's own node behind its series resistance
+* started near settled: a bench current charges the storage capacitor to the
+* target (the limiter's level at most) within the first 0.55 us, so every
+* block powers up from zero with the rail, as from a fast onset, and no node
+* starts out of step with it (an .ic on VRECT alone stopped the 3.3 V case
+* at its first time step, design notes 4.6)
 .param vstart = {min(vrect, 2.9)}
-.ic v(VRECT)={vstart} v(xrf.xcs.1)={vstart}
+.param ipre   = {vstart * 0.996e-9 / 0.525e-6}
+IPRE    0 VRECT PWL(0 0 0.05u {ipre} 0.5u {ipre} 0.55u 0)
 
-.option reltol=1e-3
+* reltol=1e-3 halves the CPU time of 1e-4. With the default vntol and
+* abstol, the isolated p-well's diodes (isolbox: rs and n=100 leakage terms
+* carrying femtoamperes) stopped onset at slow and ask at tt and fast with a
+* time step too small. 10 uV and 10 pA, far below any figure printed here,
+* let them converge (design notes, 4.6).
+.option reltol=1e-3 vntol=1e-5 abstol=1e-11
 
 .control
 set num_threads=1

@@ -26,7 +26,12 @@ RTXD   TXD 0 1k
 XWPB   PB 0 cparasitic C=30f
 XWNB   NB 0 cparasitic C=30f
 
-.option reltol=1e-3
+* reltol=1e-3 halves the CPU time of 1e-4. With the default vntol and
+* abstol, the isolated p-well's diodes (isolbox: rs and n=100 leakage terms
+* carrying femtoamperes) stopped onset at slow and ask at tt and fast with a
+* time step too small. 10 uV and 10 pA, far below any figure printed here,
+* let them converge (design notes, 4.6).
+.option reltol=1e-3 vntol=1e-5 abstol=1e-11
 
 .control
 set num_threads=1

@@ -361,10 +361,10 @@ T {1.9 pF hold} 560 3350 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 620 3300 0 0 {name=CH model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 620 3270 0 0 {name=lm117 lab=SGH}
 C {lab_pin.sym} 620 3330 0 0 {name=lm118 lab=VSS}
-T {leak, about 1 nA} 820 3350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 880 3300 0 0 {name=MLK l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {leak only while the clamp drives (O1): none in a pause} 820 3350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 3300 0 0 {name=MLK l=5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 3270 0 0 {name=lm119 lab=SGH}
-C {lab_pin.sym} 860 3300 0 0 {name=lm120 lab=TD}
+C {lab_pin.sym} 860 3300 0 0 {name=lm120 lab=O1}
 C {lab_pin.sym} 900 3330 0 0 {name=lm121 lab=VSS}
 C {lab_pin.sym} 900 3300 0 0 {name=lm122 lab=VSS}
 T {ratchet: charges SGH from the clamp current until the clamp idles} 80 3440 0 0 0.2 0.2 {}
@@ -416,20 +416,20 @@ C {lab_pin.sym} 1940 3530 0 0 {name=lm151 lab=RL1}
 C {lab_pin.sym} 1900 3560 0 0 {name=lm152 lab=PBL}
 C {lab_pin.sym} 1940 3590 0 0 {name=lm153 lab=SGH}
 C {lab_pin.sym} 1940 3560 0 0 {name=lm154 lab=VLIM}
-T {hold window: MT1 clears T at the level, with a dead zone of 1.3} 80 3700 0 0 0.2 0.2 {}
+T {hold window: MT1 clears T above the level; a 10% pause does not fill it} 80 3700 0 0 0.2 0.2 {}
 T {reference diode} 40 3870 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 3820 0 0 {name=MTD l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 3790 0 0 {name=lm155 lab=TD}
 C {lab_pin.sym} 80 3820 0 0 {name=lm156 lab=TD}
 C {lab_pin.sym} 120 3850 0 0 {name=lm157 lab=VSS}
 C {lab_pin.sym} 120 3820 0 0 {name=lm158 lab=VSS}
-T {dead zone, 1.3 times the reference} 300 3870 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 3820 0 0 {name=MT1 l=2u w=1.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {4 times the reference: outweighs T's charge down to 10% below the level} 300 3870 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 3820 0 0 {name=MT1 l=2u w=5.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 3790 0 0 {name=lm159 lab=T}
 C {lab_pin.sym} 340 3820 0 0 {name=lm160 lab=TD}
 C {lab_pin.sym} 380 3850 0 0 {name=lm161 lab=VSS}
 C {lab_pin.sym} 380 3820 0 0 {name=lm162 lab=VSS}
-T {1.5 pF: 13 us for a 10% drop, longer for less} 560 3870 0 0 0.15 0.15 {}
+T {1.5 pF: the window of a deeper drop} 560 3870 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 620 3820 0 0 {name=CT model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 620 3790 0 0 {name=lm163 lab=T}
 C {lab_pin.sym} 620 3850 0 0 {name=lm164 lab=VSS}

@@ -251,15 +251,37 @@ lowest output, because its small input pair and mirror spread the release
 level from 1.12 to 1.19 V. Their area was quadrupled. release_margin now
 gives at least 14 mV in 20 samples at every corner.
 
-2.6 Open: start-up time and brown-out overshoot
+2.6 Regulator too slow to start, and brown-out overshoot
+--------------------------------------------------------
+VDD12 took 23 to 30 us after VRECT passed 1.5 V to reach 1.14 V, because the
+loop crosses over at 7 to 10 kHz, and a nested Miller loop cannot cross at
+100 kHz at no load (the pass device's weak-inversion pole sits at 50 to 65
+kHz on 100 pF). Larger slew boosts, a pre-charge path, a smaller outer Miller
+capacitor and a start path latched off after the first crossing were each
+tried and rejected for overshoot (1.4 V at no load) or a second operating
+point. The regulator now starts in a start mode: a comparator on a divider
+tap runs the pass device as a 1:100 mirror whose current a slope servo sets,
+with the amplifier's first stage held near its operating point, and hands
+over to the loop at 1.18 V. The reference is halved and the divider
+quartered so both pairs keep their tails down to a 1.1 V rail. ldo_reg at tt
+gives a start of 3.9 us from BOK, a peak of 1.292 V and 2.96 uA of supply
+current (signoff sim, tt).
+
+After a brown-out to 0.8 V, VDD12 overshot to 1.40 V at tt, because BOK
+stayed high and the saturated amplifier left the pass device on as the rail
+returned. A rail rise hold now forces the start mode while the rail comes
+back, and the start comparator compares against the release tap, so a dip
+that leaves VDD12 between the two taps no longer restarts with the first
+stage wound down (1.35 V at fast and -40 C before, 1.29 V after). brownout
+gives 1.268 V at tt (signoff sim, tt).
+
+2.7 Regulation offset from the degenerated pair
 -----------------------------------------------
-VDD12 takes 23 to 30 us after VRECT passes 1.5 V to reach 1.14 V, because the
-loop crosses over at 7 to 10 kHz. Larger slew boosts, a pre-charge path and a
-smaller outer Miller capacitor were each tried and rejected for overshoot or a
-second operating point. A start path latched off after the first crossing
-starts in 3 to 13 us when loaded but overshoots to 1.4 V at no load. After a
-brown-out to 0.8 V, VDD12 overshoots to 1.40 V at tt, because BOK stays high
-and the saturated amplifier leaves the pass device on as the rail returns.
+With 1 Mohm of degeneration in the first stage, the mirror's mismatch spread
+VDD12 from 1.12 to 1.28 V over mismatch, and two of twenty samples released
+reset above the regulated rail. The plain pair with a 4u/16u mirror keeps
+VDD12 within 1.180 to 1.208 V; the first Miller capacitor grew to 5.1 pF to
+hold the crossover and the second to 0.79 pF to damp the 20 uA ring.
 
 3 Demodulator and clock
 =======================
@@ -310,6 +332,31 @@ The first Schmitt with lv feedback switched at 1.67 V of LA, lv keepers
 stopped it at slow, and slow edges let the output inverter draw 4.8 uA at
 fast. The cell now has weak hv keepers and a regenerative skewed inverter.
 
+3.9 Envelope alone lost the pause where the bridge clamps
+---------------------------------------------------------
+Where the bridge clamps, a 10% pause moves the antenna by only a few percent
+and the rail by a slow ramp, so the envelope alone gave too little on the
+trailing edge (review, Section 4, finding 3). The bridge's output current,
+copied 1:100 by MNRA and MNRB, now enters A through a common-gate PMOS held
+one matched Vsg below VRECT, with 1.5 Mohm to VSS, and the envelope carries
+0.4 of E through 0.4 Mohm. The ILIM sum of the first circuit was dropped.
+
+3.10 B followed the replica's notch
+-----------------------------------
+At 105 C in the power-limited regime the replica current recovers within a
+pause, and with tau2 near 5 us B followed that notch far enough for DOUT to
+rise 1 us before the pause ended. R2 is 7.5 Mohm of rppd, whose own
+capacitance is counted: with C2 of 0.67 pF B settles in about 10 us, and C1
+of 0.22 pF gives A about 1.9 us.
+
+3.11 Comparator in CAL unlike normal operation
+----------------------------------------------
+The first comparator changed its first-stage gain in CAL, so its offset in
+CAL differed from normal operation by about one LSB (note 3.7). It now keeps
+its 2.2 Mohm X-Y link in both modes, its second stage is a PMOS pair with a
+shared tail, the trim units are equal fingers, and CAL differs only in the
+hysteresis current, split 4 to X and 5 to Y for the half-LSB shift.
+
 4 Benches
 =========
 
@@ -339,14 +386,39 @@ records at 2 ns before writing them.
 -------------
 The first servo, an integrator on the reader's amplitude with no lower bound
 near the field range, wound the field down to 0.08 V and left the rail at 1.2
-to 1.4 V at 1.5 V (ask, whole sign-off run). The second servo slews the field
-at 0.04 V per us between the weakest and the strongest field. It still leaves
-the rail at 1.29 and 1.32 V at fast and slow, and at tt even the weakest field
-holds the rail at 3.22 V, so the 1.5 V case needs a field below 0.2 V and a
-servo that settles. Not fixed.
+to 1.4 V at 1.5 V (ask, whole sign-off run). The second slewed the field at
+0.04 V per us between the weakest and the strongest field; at tt even the
+weakest field held the rail at 3.22 V, and at slow and fast the rail ended
+at 1.29 and 1.32 V. The third is a PI servo free from no field up to the
+strongest, which settled the rail to 1.5041 V at tt with a field of 0.082 V,
+but its integrator current was switched by comparisons at its bounds, and the
+solver chattered there: ask stopped with a time step too small at tt 1.5 V.
+The integrator's current is now continuous (a 10 uS conductance pulls it
+back inside its bounds) and the servo fades out over the microsecond before
+it freezes.
 
 4.5 Quiescent current below the blocks' sum
 -------------------------------------------
-quiescent reads 2.99 uA at tt (1.90 uA for the control half, 1.09 uA for the
-field half), while the blocks' own benches add up to about 4 uA. The
-difference has not been traced.
+The first quiescent run read 2.99 uA at tt (1.90 uA for the control half,
+1.09 uA for the field half), about 1 uA below the blocks' own benches. The
+demodulator's envelope rectifier (M1 to M3 of nartic_denv) and the clock
+extractor's input draw from LA and LB, not from VRECT, and the bench's rail
+current does not see them. quiescent now senses the antenna pins of the
+control half and prints that current beside the quiescent figure: 7.69 uA
+from the rails and 1.86 uA from the antenna pins at tt after calibration
+(signoff sim, tt). The rail figure grew with the regulator's start mode
+(2.96 uA, note 2.6) and the limiter's window and deep comparators.
+
+4.6 Isolated p-well stopped the solver
+--------------------------------------
+With the upper switches in isolated p-wells (note 1.18), the kit's isolbox
+brings diodes with series resistance and n=100 leakage terms that carry
+femtoamperes. At reltol 1e-3 onset stopped with a time step too small at
+0.67 us at slow, ask at 0.85 us at tt (1.5 V) and at 58.9 us at fast
+(whole sign-off run). reltol 1e-4 passes but doubles the CPU time (354
+against 149 CPU-seconds for onset at slow). vntol of 10 uV and abstol of 10
+pA, far below any figure printed, let both loads of onset at slow converge
+at reltol 1e-3. The ask case at 3.3 V also stopped at its first time step,
+because an .ic put 2.9 V on VRECT with every other node at zero; a bench
+current now charges the storage capacitor within 0.55 us, so every block
+powers up with the rail.

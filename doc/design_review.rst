@@ -159,3 +159,129 @@ landing.
      - joint budget for the LDO and POR offsets; VDD12 release threshold kept at 1.14 V or above
      - release_margin, 20 mismatch samples a corner (project row reset_release_margin); por_trip
      - fixed: release_margin at least 18.4 mV over 20 samples at tt, and 14.4 mV (slow) and 20.4 mV (fast) in a run outside CI; VDD12 release threshold 1.151 to 1.159 V (por_trip)
+
+3 Review of the first circuit
+=============================
+
+The first circuit was reviewed from its netlists, its pending list and one
+whole CI run. Each finding below gives the failing case as simulated then,
+the fix taken, the bench or run that covers it and its result in this
+landing. Results come from the schematic and name the run that gave them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 14 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 3.1
+     - Pause lost where the limiter starts to act: frame at 0.4 V, tt, the 1:8000 shunt share on A moved by 5 mV in a pause, and all four pauses were missed (8 faults)
+     - serious
+     - the limiter attacks from the antenna peak and holds its gate through a window of about 12 us below the knee before it releases; the held leak runs only while the clamp drives; the bridge's output current joins A through a 1:100 replica
+     - frame at tt (function_typical), ask at 3.3 V, dip of A - B and drive change printed
+     - R31
+   * - 3.2
+     - Core overstress at onsets and field steps: 4.6 to 5.0 V on the core, and at -40 C the field step stopped the simulator
+     - serious
+     - upper switches in isolated p-wells switched to the lower of pin and rail, a lift that follows a replica of their threshold, knee near 3.1 V, limiter attack from the antenna peak and a fast clamp
+     - stress rows of rect_eff, rect_clamp, rect_step, onset and ask at 3.3 V, every corner
+     - R32
+   * - 3.3
+     - CI too slow: about 37,000 CPU-seconds, 89 minutes on 8 cores
+     - serious
+     - block benches where a row does not name the whole chip (onset without the control half, ask without the regulator), settled starts, fast offset ramps, one-transient efficiency search, longest benches listed first
+     - the CPU table of README.md, from one whole run
+     - R33
+   * - 3.4
+     - ask never reached 1.5 V: at tt the weakest field held 3.22 V; at slow and fast the rail ended at 1.29 to 1.32 V
+     - serious
+     - a PI servo free from no field up to the strongest, with a continuous integrator current, settling while calibration runs; the bench prints the rail reached and its lowest value in a pause
+     - ask at 1.5 and 3.3 V, every corner (ask_rail_settled, ask_reset_held)
+     - R34
+   * - 3.5
+     - Regulator too slow to start: ready_time 51.1 us at slow, VDD12 needing 23 to 30 us
+     - serious
+     - a start mode that runs the pass device as a slope-servoed mirror and hands over at 1.18 V; up to 4 uA for the regulator
+     - ldo_reg (vdd12_start_time, regulator_supply_current), frame (ready_time), ldo_loop
+     - R35
+   * - 3.6
+     - Calibrated offset above 3 mV: 3.50 mV at tt and 5.36 mV at fast
+     - serious
+     - the comparator in CAL differs from normal operation only in its hysteresis current; equal trim fingers
+     - offset, 20 samples at each corner
+     - R36
+   * - 3.7
+     - Weakest field at a detuned corner: rect_eff needed 0.31 V (slow) and 0.29 V (fast) for 2.0 V at 20 uA
+     - serious
+     - none in the plan; frame at 0.2 V with 20 uA at every corner as a make target with its result recorded
+     - make weakest
+     - R37
+   * - 3.8
+     - Quiescent current 1 uA below the blocks' sum
+     - serious
+     - quiescent prints the current drawn from the antenna pins beside iq_ua
+     - quiescent
+     - R38
+   * - 3.9
+     - The bootstrap added 3.7 points over diode-connected upper switches
+     - serious
+     - isolated p-wells remove the body effect; the lift follows a replica of the switch's threshold at its source potential
+     - rect_eff, which prints the lift reached
+     - R39
+
+4 Review of the revised plan
+============================
+
+The revised plan was read again, with hand estimates and no simulation. Its
+findings and their state in this landing are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 14 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 4.1
+     - A 50 us release does not hold the shunt through a pause (32% of conductance at 4.0 V)
+     - serious
+     - the gate is held for a window of about 12 us below the knee, then released; the held drive's leak runs only while the clamp drives
+     - frame_shunt_hold and ask_shunt_hold (drive change in a pause, at most 3%)
+     - R41
+   * - 4.2
+     - An overshoot with a slow release starves the rail, and CLK stops
+     - serious
+     - attack from the antenna peak; release after the hold window; a deep release once the antenna falls well below the level
+     - rect_clamp step from 4.0 to 0.4 V with 25 uA (rail_after_falling_step), frame with CLK counted from onset, onset
+     - R42
+   * - 4.3
+     - Where the bridge clamps, the pause is a slow ramp, and DOUT rises 8 to 10 us late
+     - serious
+     - a 1:100 replica of the bridge's output current enters A through a common-gate input
+     - ask at 1.5 V and frame at slow and fast, dip of A - B at both edges, each DOUT edge within 4 us
+     - R43
+   * - 4.4
+     - The regulator cannot cross at 100 kHz at no load
+     - serious
+     - start within 10 us of BOK by a start mode, not by the loop's bandwidth
+     - ldo_loop (crossover and margin per load), ldo_reg (vdd12_start_time), frame (ready_time)
+     - R44
+   * - 4.5
+     - The CPU budget did not add up (about 18,000 CPU-seconds)
+     - serious
+     - a budget per bench, block benches, settled starts, fast offset ramps
+     - the README's CPU table from one whole run
+     - R45
+   * -
+     - Steady limiting under load is not stressed; the pause sag at 1.5 V; the antenna port range
+     - minor
+     - ask at 3.3 V prints the stress; the sag is budgeted with the quiescent current; the port range is 3.3 V peak
+     - ask (core_stress_steady_limiting, vrect_pause_min_v)
+     - R46
