@@ -34,6 +34,12 @@ XILIM2 ILIM2 ILIM2 VR2 VR2 sg13_hv_pmos w=2u l=2u ng=1
 .ic v(VR2)=2.76 v(xrf2.xcs.1)=2.76
 + v(xrf2.xrect.xch.1)=1.0 v(xrf2.xrect.xcvl.1)=2.45 v(xrf2.xrect.xcap.1)=2.7
 
+* The isolated p-well's diodes (isolbox) carry femtoamperes and stopped
+* rect_clamp at slow and 0.2 V with a time step too small at the default
+* tolerances; 10 uV and 10 pA, far below any figure printed here, let them
+* converge (design notes, 4.6).
+.option vntol=1e-5 abstol=1e-11
+
 .control
 set num_threads=1
 save v(vr) v(la) v(lb) v(vr2) v(lc) v(ld) v(vref06) v(vref062) v(ilim) v(ilim2)

@@ -214,6 +214,49 @@ fell to 3.14 V at tt and fast and 3.22 V at slow. The step case of rect_clamp
 also had to start from a settled limiter: .ic values on a capacitor's pins do
 not reach the inner node of the kit's cap_cmim, so they are set on that node.
 
+1.24 Held drive leaked away in a pause
+--------------------------------------
+With the window limiter in place, frame at tt decoded every pause start but
+DOUT rose 1.2 to 1.6 us before each pause ended (8 faults, 4 missing and 4
+extra edges; dip 52 mV; signoff sim frame, tt). The leak MLK, meant to let
+the held current follow slow drifts, was biased from the window comparator,
+which hardly moves for a 10% pause, so it kept discharging the hold
+capacitor at about 1.4 mV/us; the drive fell by 4 mV (16.9% through kT/q),
+the shunt let go, and the rail and the envelope recovered inside the pause.
+A dev deck of nartic_rf alone with one pause at 0.4 V and 30 uA showed the
+same, and with MLK off the drive held to 0.1 mV and the rail kept sagging
+to the end of the pause. MLK's gate now comes from O1, the clamp amplifier's
+output, so the leak runs only while the clamp drives and stops in a pause
+(0.5 by 5 um). frame at tt then gave 0 faults, a dip of 76.5 mV and a drive
+change of 3.4% (signoff sim frame, tt).
+
+1.25 Window timer remembered earlier pauses
+-------------------------------------------
+At the strongest field (ask at 3.3 V, tt) the hold-window capacitor CT
+charged by about 0.6 V in each pause and lost only a little between pauses,
+because its discharge MT1 was only 1.3 times the window comparator's
+reference branch, and the comparator steers only part of its tail for a 10%
+drop. The window expired inside the second, third and fourth pauses, the
+release cleared the held drive, and DOUT rose early (6 edge errors, drive
+change 155%). MT1 is now 4 times the reference: a dev deck at 4.0 V with
+three pauses kept T below 0.04 V, and rect_step still released after the
+step from 4.0 to 0.4 V (rail minimum 2.602 V, tt).
+
+1.26 Open: the drive still moves by 3 to 7% in a pause
+------------------------------------------------------
+After notes 1.24 and 1.25 the drive changes by 3.4% in frame at tt and by
+6.8% in ask at 3.3 V (signoff sim, tt), against the project's 3%. Two
+causes remain, seen in the nartic_rf dev deck at 4.0 V: the clamp
+amplifier's own share of the drive (MM5) vanishes as the pause starts,
+about 0.7 mV, and the deep comparator's branch DD rises from 0.33 to 0.40 V
+as TAPD falls by 10%, so MDRL discharges the hold capacitor by about 3 mV
+over the pause. A current sink on DD, a 1/40 copy of the kick threshold
+reference (MDZ), removed that droop (hold to 0.1 mV) but also removed the
+constant leak that had balanced the slow ratchet MPL, so the held drive
+crept up between pauses and the rail at 0.4 V sank from 2.69 to 2.62 V over
+three pauses. It was not kept. A smaller ratchet threshold, so that the
+amplifier idles with less current, is the next step.
+
 2 Regulator, bias and reset
 ===========================
 
