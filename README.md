@@ -1,22 +1,26 @@
 # NARTIC
 
 NARTIC is the 13.56 MHz analog front end of a batteryless ISO/IEC 18000-3
-sensor tag in IHP SG13G2. A gate cross-connected NMOS bridge with bootstrapped
-upper switches rectifies the tuned tag coil onto a 1 nF storage capacitor
-(VRECT, 1.5 to 3.3 V), and a shunt limiter across the antenna holds VRECT at
-3.24 V in the strongest field. A beta-multiplier bias, an LDO (VDD12, 1.2 V),
-a power-on reset, a clock extractor and an ASK demodulator run from VRECT.
-At every power-up a successive-approximation search, written in
-SystemVerilog, trims the demodulator's comparator before any data leaves the
-chip.
+sensor tag in IHP SG13G2. A gate cross-connected NMOS bridge rectifies the
+tuned tag coil onto a 1 nF storage capacitor (VRECT, 1.5 to 3.3 V). Its upper
+switches sit in isolated p-wells and their gates are lifted by bootstrap
+capacitors, by a lift that follows a replica of the switch's threshold. A
+shunt limiter across the antenna attacks from the antenna's peak and holds
+its gate while the antenna is up to about 10% below its level, so that a 10%
+reader pause reaches the demodulator as a step; a deeper fall releases it
+after a hold window, and a fall below about 60% at once. A beta-multiplier bias, an LDO with a start mode (VDD12, 1.2 V),
+a power-on reset, a clock extractor and an ASK demodulator, which adds a 1:100
+replica of the bridge's output current to the envelope, run from VRECT. At
+every power-up a successive-approximation search, written in SystemVerilog,
+trims the demodulator's comparator before any data leaves the chip.
 
 ```
  reader --k=0.05-- L2 2.0 uH --+-- LA --+------------------+------------------+
                                |        |                  |                  |
                             C_tune   nartic_rect        nartic_clkx        nartic_demod
-                            68.4 pF  bridge, boot-      attenuator and     envelope, ILIM sum,
+                            68.4 pF  bridge, boot-      attenuator and     envelope + bridge replica,
                                |     strap, limiter     Schmitt -> CLK     R1C1, R2C2, comparator,
-                               +-- LB --+  | ILIM ---------------------->  trim DAC, CAL short
+                               +-- LB --+  | IBR ----------------------->  trim DAC, CAL short
                                         |                                     | CMP   ^ TRIM, CAL
    TXD -> nartic_mod (LA-LB)            +-> VRECT (1 nF)                      v       |
                                             nartic_bias -> nartic_ldo -> VDD12 -> nartic_cal (SV, CLK/16)
