@@ -92,7 +92,9 @@ step from 0.4 to 4.0 V drove it to 5 V and stopped the simulator. The upper
 switches MN3 and MN4 now sit in isolated p-wells (isolbox, ring at VRECT),
 each well switched to the lower of its pin and VRECT, so their threshold no
 longer carries the body effect. Together with the limiter of notes 1.16 and
-1.17 the antenna stays within 3.3 V (rect_clamp, rect_step).
+1.17, no device of the core sees more than 3.15 V in rect_clamp, 3.05 V in
+rect_step and 3.05 V at a 4.0 V onset over tt, slow and fast (signoff sim
+runs of each bench).
 
 1.10 Limiter tracked the pause
 ------------------------------

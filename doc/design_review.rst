@@ -27,37 +27,37 @@ otherwise, and name the bench and corner that gave them.
      - serious
      - ILIM, a 1:1000 replica of the shunt, is mirrored onto the envelope node; tau2 is 5 us, hysteresis 16 mV, and the dip budget 40 mV at every field and corner
      - ask at 1.5 and 3.3 V; frame
-     - missed: at tt frame at 0.4 V decodes none of the four pauses (8 missing edges), since the limiter already holds the antenna there and ILIM is too small to give the dip; frame at slow and fast decodes all four; ask at 1.5 V misses pauses at slow and fast (edge errors 4 and 8)
+     - the ILIM replica was replaced by the held limiter and the bridge replica (Section 3, 3.1). frame at 0.4 V decodes all four pauses at tt and slow and misses them at fast (8 faults); ask decodes them at tt at 1.5 and 3.3 V and misses them at slow and fast (4 and 8 edge errors); the misses are listed
    * - 1.2
      - Rail overshoot at onset: at 4.0 V the rail rises at about 14 V/us and a limiter that needs 0.2 us overshoots by more than 1 V
      - serious
      - capacitive kick from VRECT into the shunt gate, with the diode MDG as its bleed
      - rect_clamp from onset and from a field step, every corner
-     - met at tt (3.242 V) and fast (3.261 V), rect_clamp at 4.0 V; at slow the field-step run stops with a time step too small as the antenna passes 5 V, after the onset had reached 3.230 V
+     - met: the rail peaks at 2.789 V (tt), 2.823 V (slow) and 2.784 V (fast) in rect_clamp at 4.0 V, onset and field step, and no run stops
    * - 1.3
      - Knee window: a device-referenced knee spreads from 2.4 to 3.2 V, so the ask servo cannot reach 3.3 V at a low-knee corner
      - serious
      - the limiter compares VRECT/5.2 with VREF06; the ask servo is capped at the strongest field
      - rect_clamp; ask at 3.3 V, with the rail reached printed
-     - rail held at 3.23 to 3.26 V over the corners (rect_clamp); ask at 3.3 V: see README.md
+     - the rail is held at 2.78 to 2.82 V over the corners (rect_clamp at 4.0 V); ask at 3.3 V runs at the strongest field and reaches 2.79 V (tt), 2.74 V (slow) and 2.84 V (fast), the limiter's own level
    * - 1.4
      - Reset inside the pause sag: at 1.5 V a pause sags the rail to 1.30 V, and a device-referenced 1.25 V falling threshold moves up by 190 mV at slow
      - serious
      - VRECT/2.33 against VREF06 (1.40 V rising, 1.20 V falling)
      - ask at 1.5 V at slow, RSTN watched through the pauses
-     - por_trip: falling threshold 1.22 to 1.23 V over the corners; ask at 1.5 V at slow: the bench's servo left the rail at 1.32 V, where the pauses were missed (4 edge errors) but reset did not fall
+     - por_trip: falling threshold 1.216 V (slow) and 1.228 V (fast); ask at 1.5 V at slow settles the rail at 1.517 V, its lowest in a pause is 1.468 V and reset holds; at fast the servo leaves the rail at 1.328 V, it falls to 0.885 V in a pause and reset falls once (listed)
    * - 1.5
      - Bootstrap overstress: a bootstrap capacitor charged to the full swing lifts the gate to 5.6 V
      - serious
      - the lift is set by a threshold reference to 0.2 to 0.3 V, so no boosted node exceeds the antenna by more than that; the antenna itself then runs up to 1 V above the rail at high current
      - core stress in rect_eff, rect_clamp and onset, held to 3.3 V
-     - met while rectifying (2.97 to 3.15 V, rect_eff); missed while limiting (4.56 to 5.01 V, rect_clamp at 4.0 V) and at a strong onset (4.50 to 4.58 V, onset)
+     - met: at most 2.26 V while rectifying (rect_eff), 3.15 V while limiting (rect_clamp), 3.05 V after a falling step (rect_step), 3.05 V at a strong onset (onset) and 3.09 V in steady limiting under load (ask at 3.3 V), over tt, slow and fast
    * - 1.6
      - Clock extractor swing: an attenuator that protects lv gates leaves 0.53 V at the weak end, and CLK stalls at slow
      - serious
      - hv input devices in the Schmitt trigger, attenuation 0.8
      - frame and ask at slow, CLK edges counted
-     - met: no clock fault in frame at tt, slow and fast (one CLK edge a carrier cycle after ready)
+     - met: no clock fault in frame at tt, slow and fast, nor in ask at any corner (one CLK edge a carrier cycle after ready)
    * - 1.7
      - LDO phase margin at zero load: two poles below crossover leave 0 to 20 degrees
      - serious
@@ -111,7 +111,7 @@ otherwise, and name the bench and corner that gave them.
      - minor
      - pauses start at 55 us, after ready and settling; whole-chip decks run at reltol 1e-3 and resample their records at 2 ns
      - run times in README.md
-     - a whole sign-off run takes over an hour on 8 cores, longer than the 30 minute aim; frame alone takes 33 minutes of one core at tt (README.md)
+     - still over the aim: see Section 3, 3.3
 
 2 Second review of the plan
 ===========================
@@ -133,17 +133,17 @@ landing.
      - Onsets between 0.2 and 0.85 V raise the rail at under 3 V/us, below the kick, while the precise loop waits for the bias, so the rail can pass 3.3 V
      - the limiter's error amplifier has a resistor tail and needs no bias, so the loop runs as soon as VREF06 does; onsets at 0.2, 0.4, 0.8 and 1.5 V added to rect_clamp (project rows rail_clamp_any_onset and core_stress_limiting)
      - rect_clamp at 0.2, 0.4, 0.8, 1.5 and 4.0 V
-     - fixed for the rail at tt and fast (3.240 and 3.243 V over those onsets); at slow the runs at 0.8 and 1.5 V stop at their field step, listed; device stress 3.7 to 5.0 V, listed
+     - fixed: the rail stays at or below 2.814 V over those onsets at every corner and no device sees more than 3.15 V (rect_clamp)
    * - 2
      - The comparator can latch low when CAL ends with a residual of either sign, so DOUT falls at CALDONE and misses the first pause
      - the comparator presets high for about 3 us as CAL falls, and CAL falls one slow cycle before CALDONE
      - frame (extra DOUT edges from calibration onward); a frame with offsets that leave each residual sign
-     - handled in the design; no extra edge at CALDONE in frame at tt and fast; the run with each residual sign is not built (listed as offset_sign)
+     - handled in the design; no extra edge at CALDONE in frame at tt and slow; offset holds A and B together through calibration in every sample and counts no DOUT edge in 20 samples at each corner (offset_hold_edges)
    * - 3
      - With VREF06 = VRECT/2 below 1.2 V the falling-rail comparator never trips, and reset stays high down to 0.9 V
      - the falling VRECT threshold is set near 1.25 V by a switched divider tap, with the hysteresis in the divider
      - por_trip, rail lowered at 0 and 20 uA (project row reset_falling_rail)
-     - fixed: reset falls at 1.225 V (tt), 1.218 V (slow), 1.232 V (fast) with the rail lowered slowly at 0 and 20 uA (por_trip)
+     - fixed: reset falls at 1.216 V (slow) and 1.228 V (fast) with the rail lowered slowly at 0 and 20 uA (por_trip)
    * - 4
      - A slow-corner design that needs 0.3 V of field is dead from 0.2 to 0.3 V, yet every row passes
      - frame at 0.2 V with 20 uA at every corner
@@ -158,7 +158,7 @@ landing.
      - The reset release threshold lies inside the LDO's allowed range, so a part with opposite offsets never releases reset
      - joint budget for the LDO and POR offsets; VDD12 release threshold kept at 1.14 V or above
      - release_margin, 20 mismatch samples a corner (project row reset_release_margin); por_trip
-     - fixed: release_margin at least 18.4 mV over 20 samples at tt, and 14.4 mV (slow) and 20.4 mV (fast) in a run outside CI; VDD12 release threshold 1.151 to 1.159 V (por_trip)
+     - fixed: release_margin at least 29.2 mV over 20 samples at tt with the present regulator; the slow and fast corners are not run (listed under knee_mismatch)
 
 3 Review of the first circuit
 =============================
@@ -183,55 +183,55 @@ landing. Results come from the schematic and name the run that gave them.
      - serious
      - the limiter attacks from the antenna peak and holds its gate through a window of about 12 us below the knee before it releases; the held leak runs only while the clamp drives; the bridge's output current joins A through a 1:100 replica
      - frame at tt (function_typical), ask at 3.3 V, dip of A - B and drive change printed
-     - R31
+     - met at tt: frame at 0.4 V gives 0 faults, a dip of A - B of 76.5 mV at both edges and ready at 21.5 us (signoff sim frame, tt); the drive still moves by 3.2% in a pause (frame_shunt_hold, listed). frame at slow also gives 0 faults (ready 25.6 us, dip 137.8 mV); at fast it gives 8 faults (listed under function)
    * - 3.2
      - Core overstress at onsets and field steps: 4.6 to 5.0 V on the core, and at -40 C the field step stopped the simulator
      - serious
      - upper switches in isolated p-wells switched to the lower of pin and rail, a lift that follows a replica of their threshold, knee near 3.1 V, limiter attack from the antenna peak and a fast clamp
      - stress rows of rect_eff, rect_clamp, rect_step, onset and ask at 3.3 V, every corner
-     - R32
+     - met at every corner: the worst device sees 3.15 V in rect_clamp (0.2 to 4.0 V), 3.05 V in rect_step, 3.05 V at a 4.0 V onset, 2.26 V while rectifying and 3.09 V in steady limiting under load (ask at 3.3 V, fast); signoff sim runs of each bench at tt, slow and fast
    * - 3.3
      - CI too slow: about 37,000 CPU-seconds, 89 minutes on 8 cores
      - serious
      - block benches where a row does not name the whole chip (onset without the control half, ask without the regulator), settled starts, fast offset ramps, one-transient efficiency search, longest benches listed first
      - the CPU table of README.md, from one whole run
-     - R33
+     - not met: the README gives the CPU time of each bench from one whole run; frame and ask alone take about 13,000 CPU-seconds, and the total is listed as ci_cpu_budget
    * - 3.4
      - ask never reached 1.5 V: at tt the weakest field held 3.22 V; at slow and fast the rail ended at 1.29 to 1.32 V
      - serious
      - a PI servo free from no field up to the strongest, with a continuous integrator current, settling while calibration runs; the bench prints the rail reached and its lowest value in a pause
      - ask at 1.5 and 3.3 V, every corner (ask_rail_settled, ask_reset_held)
-     - R34
+     - met at tt (rail 1.5034 V, 0 edge errors) and slow (1.5167 V); at fast the servo left the rail at 1.328 V and reset fell once in a pause (ask_rail_settled and ask_reset_held, listed); signoff sim ask at each corner
    * - 3.5
      - Regulator too slow to start: ready_time 51.1 us at slow, VDD12 needing 23 to 30 us
      - serious
      - a start mode that runs the pass device as a slope-servoed mirror and hands over at 1.18 V; up to 4 uA for the regulator
      - ldo_reg (vdd12_start_time, regulator_supply_current), frame (ready_time), ldo_loop
-     - R35
+     - met: VDD12 valid 3.2 to 5.9 us after BOK over the corners, 2.5 to 3.6 uA for the regulator (ldo_reg); ready 21.5 us at tt and 18.4 us at fast (frame)
    * - 3.6
      - Calibrated offset above 3 mV: 3.50 mV at tt and 5.36 mV at fast
      - serious
      - the comparator in CAL differs from normal operation only in its hysteresis current; equal trim fingers
      - offset, 20 samples at each corner
-     - R36
+     - met: worst calibrated offset 0.91 mV (tt), 0.81 mV (slow), 1.11 mV (fast) over 20 samples each, and no DOUT edge while A and B are held together (offset)
    * - 3.7
      - Weakest field at a detuned corner: rect_eff needed 0.31 V (slow) and 0.29 V (fast) for 2.0 V at 20 uA
      - serious
      - none in the plan; frame at 0.2 V with 20 uA at every corner as a make target with its result recorded
      - make weakest
-     - R37
+     - not run: make weakest is not built (listed as weakest_field); rect_eff needs 0.098 V (tt), 0.267 V (slow) and 0.212 V (fast) of field for 2.0 V at 20 uA
    * - 3.8
      - Quiescent current 1 uA below the blocks' sum
      - serious
      - quiescent prints the current drawn from the antenna pins beside iq_ua
      - quiescent
-     - R38
+     - quiescent prints 7.69 uA from the rails and 1.86 uA from the antenna pins at tt (design notes 4.5)
    * - 3.9
      - The bootstrap added 3.7 points over diode-connected upper switches
      - serious
      - isolated p-wells remove the body effect; the lift follows a replica of the switch's threshold at its source potential
      - rect_eff, which prints the lift reached
-     - R39
+     - rect_eff gives 66.1% (tt), 74.5% (slow) and 55.1% (fast) with a lift of 0.43, 0.55 and 0.29 V; the comparison with the lift off (benches/dev/rect_eff_nolift.sp) was not rerun for this landing
 
 4 Review of the revised plan
 ============================
@@ -254,34 +254,34 @@ findings and their state in this landing are listed below.
      - serious
      - the gate is held for a window of about 12 us below the knee, then released; the held drive's leak runs only while the clamp drives
      - frame_shunt_hold and ask_shunt_hold (drive change in a pause, at most 3%)
-     - R41
+     - not met: 3.2% at tt in frame and 6.8% at tt in ask at 3.3 V, more at slow and fast (listed, design notes 1.24 to 1.26)
    * - 4.2
      - An overshoot with a slow release starves the rail, and CLK stops
      - serious
      - attack from the antenna peak; release after the hold window; a deep release once the antenna falls well below the level
      - rect_clamp step from 4.0 to 0.4 V with 25 uA (rail_after_falling_step), frame with CLK counted from onset, onset
-     - R42
+     - met: after the step from 4.0 to 0.4 V with 25 uA the rail stays at 2.602 V or above at tt (rect_step); no clock fault in frame at tt and fast
    * - 4.3
      - Where the bridge clamps, the pause is a slow ramp, and DOUT rises 8 to 10 us late
      - serious
      - a 1:100 replica of the bridge's output current enters A through a common-gate input
      - ask at 1.5 V and frame at slow and fast, dip of A - B at both edges, each DOUT edge within 4 us
-     - R43
+     - met at tt (ask at 1.5 V: 0 edge errors, dip 44.7 mV); at slow and fast ask still misses pauses (4 and 8 edge errors, listed under ask_decode)
    * - 4.4
      - The regulator cannot cross at 100 kHz at no load
      - serious
      - start within 10 us of BOK by a start mode, not by the loop's bandwidth
      - ldo_loop (crossover and margin per load), ldo_reg (vdd12_start_time), frame (ready_time)
-     - R44
+     - ldo_loop: crossover 8.6 to 9.0 kHz with at least 88 deg of phase margin at 0, 1 and 20 uA; the start mode makes the start 3.9 us at tt (ldo_reg)
    * - 4.5
      - The CPU budget did not add up (about 18,000 CPU-seconds)
      - serious
      - a budget per bench, block benches, settled starts, fast offset ramps
      - the README's CPU table from one whole run
-     - R45
+     - not met: see 3.3
    * -
      - Steady limiting under load is not stressed; the pause sag at 1.5 V; the antenna port range
      - minor
      - ask at 3.3 V prints the stress; the sag is budgeted with the quiescent current; the port range is 3.3 V peak
      - ask (core_stress_steady_limiting, vrect_pause_min_v)
-     - R46
+     - ask at 3.3 V prints the stress (2.99 V at tt, 3.09 V at fast) and the rail's lowest value in a pause (2.42 V at tt)

@@ -30,30 +30,31 @@ trims the demodulator's comparator before any data leaves the chip.
 ## 1 Results
 
 The table below gives each row of the specification with the worst figure at
-each corner from one whole sign-off run (`signoff run signoff/nartic.toml`).
-The ask figures come instead from `signoff sim` runs of the current ask bench,
-whose servo was changed after that run. Every figure comes from ngspice on
-the xschem schematics with estimated wire loads, since no block is drawn yet.
-A row that is not met is listed in `signoff/pending` with its reason.
+each corner. The figures come from `signoff sim` runs of each bench at each
+corner on the design as committed, and the whole sign-off run of CI
+(`signoff run signoff/nartic.toml`) repeats them. Every figure comes from
+ngspice on the xschem schematics with estimated wire loads, since no block is
+drawn yet; no figure comes from a model. A row that is not met is listed in
+`signoff/pending` with its reason.
 
 | Row | Limit | tt | slow | fast | Bench | State |
 |---|---|---|---|---|---|---|
-| rectifier_efficiency | >= 50 % | 63.5 % | 69.0 % | 61.2 % | rect_eff at 2.0 V, 20 uA | met on the schematic (layout not drawn) |
-| rectifier_efficiency_typical (stretch) | >= 65 % | 63.5 % | | | rect_eff | missed, stretch |
-| rail_clamp | <= 3.3 V | 3.242 V | stopped | 3.261 V | rect_clamp at 4.0 V | met at tt and fast on the schematic; at slow the run stops at the field step (3.230 V before that) |
-| limiter_stability | <= 20 mV | 0.8 mV | stopped | 4.2 mV | rect_clamp at 4.0 V | met at tt and fast on the schematic; at slow the run stops at the field step (1.3 mV before that) |
-| regulated_rail_low | >= 1.14 V | 1.188 V | 1.187 V | 1.191 V | ldo_reg | met |
-| regulated_rail_high | <= 1.26 V | 1.211 V | 1.213 V | 1.209 V | ldo_reg | met |
-| regulator_phase_margin | >= 45 deg | 87.2 deg | 87.2 deg | 87.2 deg | ldo_loop, worst of 1.5 and 3.3 V | met |
+| rectifier_efficiency | >= 50 % | 66.1 % | 74.5 % | 55.1 % | rect_eff at 2.0 V, 20 uA | met on the schematic (core not drawn) |
+| rectifier_efficiency_typical (stretch) | >= 65 % | 66.1 % | | | rect_eff | met on the schematic |
+| rail_clamp | <= 3.3 V | 2.789 V | 2.823 V | 2.784 V | rect_clamp at 4.0 V | met on the schematic |
+| limiter_stability | <= 20 mV | 4.4 mV | 7.0 mV | 3.5 mV | rect_clamp at 4.0 V | met on the schematic |
+| regulated_rail_low | >= 1.14 V | 1.195 V | 1.196 V | 1.194 V | ldo_reg | met |
+| regulated_rail_high | <= 1.26 V | 1.200 V | 1.201 V | 1.198 V | ldo_reg | met |
+| regulator_phase_margin | >= 45 deg | 88.5 deg | 88.6 deg | 88.2 deg | ldo_loop, worst of 1.5 and 3.3 V and 0, 1, 20 uA | met |
 | bias_startup_time | <= 5 us | 0.81 us | 0.92 us | 0.79 us | bias_start | met |
 | bias_startup_idle | <= 5 nA | 0.00002 nA | 0.00001 nA | 0.008 nA | bias_start | met |
-| quiescent_current | <= 12 uA | 2.99 uA | | | quiescent | met |
-| comparator_offset | <= 3 mV, 20 samples | 3.50 mV | 2.04 mV | 5.36 mV | offset | missed at tt and fast; one slow sample stopped with a time step too small |
-| comparator_offset_untrimmed (stretch) | <= 15 mV | 5.46 mV | 6.52 mV | 4.71 mV | offset | met, stretch |
-| ready_time | <= 50 us | 45.3 us | 51.1 us | 43.8 us | frame at 0.4 V | missed at slow |
-| function_typical | 0 faults | 8 | | | frame at 0.4 V | missed |
-| function | 0 faults | 8 | 0 | 0 | frame at 0.4 V | missed at tt |
-| ask_decode | 0 errors | 19 at 1.5 V | 4 at 1.5 V | 8 at 1.5 V, 8 at 3.3 V | ask at 1.5 / 3.3 V | missed; the 3.3 V runs at tt and slow had not finished when this was written |
+| quiescent_current | <= 12 uA | 7.69 uA | | | quiescent (1.86 uA more from the antenna pins) | met |
+| comparator_offset | <= 3 mV, 20 samples | 0.91 mV | 0.81 mV | 1.11 mV | offset | met |
+| comparator_offset_untrimmed (stretch) | <= 15 mV | 4.12 mV | 4.34 mV | 4.44 mV | offset | met |
+| ready_time | <= 50 us | 21.5 us | 25.6 us | 18.4 us | frame at 0.4 V | met |
+| function_typical | 0 faults | 0 | | | frame at 0.4 V | met |
+| function | 0 faults | 0 | 0 | 8 | frame at 0.4 V | missed at fast |
+| ask_decode | 0 errors | 0 | 4 | 8 | ask at 1.5 and 3.3 V | missed at slow and fast |
 | model_efficiency_agreement | <= 3 pp | | | | model_eff | model not built |
 | model_inventory_frame (stretch) | 0 errors | | | | model_frame | model not built |
 | logic_bench, logic_reset, logic slack and routing | | | | | logic benches and flow | not built |
@@ -62,15 +63,28 @@ The project's own rows come from the design review.
 
 | Row | Limit | tt | slow | fast | Bench | State |
 |---|---|---|---|---|---|---|
-| core_stress_rectifying | <= 3.3 V | 2.97 V | 3.15 V | 3.11 V | rect_eff | met |
-| core_stress_limiting | <= 3.3 V | 4.58 V | 5.01 V | 4.91 V | rect_clamp, 0.2 to 4.0 V | missed; slow is the value before the runs stopped |
-| rail_clamp_any_onset | <= 3.3 V | 3.240 V | stopped | 3.243 V | rect_clamp, 0.2 to 1.5 V | met at tt and fast; at slow the runs at 0.8 and 1.5 V stop at the field step |
-| vdd12_peak_frame | <= 1.32 V | 1.199 V | 1.243 V | 1.260 V | frame at 0.4 V | met |
-| vdd12_peak_onset | <= 1.32 V | 1.204 V | 1.199 V | 1.221 V | onset at 4.0 V, 0 and 20 uA | met |
-| core_stress_onset | <= 3.3 V | 4.50 V | 4.53 V | 4.58 V | onset at 4.0 V, 0 and 20 uA | missed |
-| vdd12_peak_start | <= 1.32 V | 1.221 V | 1.248 V | 1.214 V | ldo_reg start-up ramps | met |
-| reset_falling_rail | >= 1.10 V | 1.225 V | 1.218 V | 1.232 V | por_trip | met |
-| reset_release_margin | >= 0 mV, 20 samples | 18.4 mV | | | release_margin | met; a mismatch row runs at tt only |
+| core_stress_rectifying | <= 3.3 V | 2.24 V | 2.22 V | 2.26 V | rect_eff | met |
+| core_stress_limiting | <= 3.3 V | 3.14 V | 3.15 V | 3.14 V | rect_clamp, 0.2 to 4.0 V | met |
+| rail_clamp_any_onset | <= 3.3 V | 2.763 V | 2.814 V | 2.770 V | rect_clamp, 0.2 to 1.5 V | met |
+| rail_after_falling_step | >= 2.5 V | 2.602 V | 2.613 V | 2.612 V | rect_step, 4.0 to 0.4 V, 25 uA | met |
+| core_stress_falling_step | <= 3.3 V | 3.03 V | 3.05 V | 3.04 V | rect_step | met |
+| vdd12_peak_frame | <= 1.32 V | 1.243 V | 1.240 V | 1.244 V | frame at 0.4 V | met |
+| vdd12_peak_onset | <= 1.32 V | 1.270 V | 1.258 V | 1.283 V | onset at 4.0 V, 0 and 20 uA | met |
+| core_stress_onset | <= 3.3 V | 3.02 V | 3.05 V | 3.04 V | onset at 4.0 V, 0 and 20 uA | met |
+| vdd12_peak_start | <= 1.32 V | 1.292 V | 1.281 V | 1.306 V | ldo_reg start-up ramps | met |
+| vdd12_start_time | <= 10 us | 3.9 us | 5.9 us | 3.2 us | ldo_reg, BOK to VDD12 valid | met |
+| regulator_supply_current | <= 4 uA | 2.96 uA | 2.51 uA | 3.57 uA | ldo_reg | met |
+| vdd12_peak_brownout | <= 1.32 V | 1.268 V | 1.245 V | 1.316 V | brownout, 0.8 V for 5 us | met |
+| reset_falling_rail | >= 1.10 V | | 1.216 V | 1.228 V | por_trip | met |
+| reset_release_margin | >= 0 mV, 20 samples | 29.2 mV | | | release_margin | met; runs at tt only |
+| offset_hold_edges | 0, 20 samples | 0 | 0 | 0 | offset | met |
+| frame_pause_dip | >= 40 mV | 76.5 mV | 137.8 mV | 95.2 mV | frame at 0.4 V, both edges | met |
+| frame_shunt_hold | <= 3 % | 3.2 % | 2.2 % | 31.8 % | frame at 0.4 V | missed at tt and fast |
+| ask_pause_dip | >= 40 mV | 44.7 mV | -2.8 mV | 21.8 mV | ask, both edges | missed at slow and fast |
+| ask_shunt_hold | <= 3 % | 6.8 % | 1349 % | 44.7 % | ask | missed |
+| ask_rail_settled | <= 30 mV | 3.4 mV | 16.7 mV | 172 mV | ask at 1.5 V | missed at fast |
+| ask_reset_held | 0 | 0 | 0 | 1 | ask | missed at fast |
+| core_stress_steady_limiting | <= 3.3 V | 2.99 V | 3.00 V | 3.09 V | ask at 3.3 V | met |
 
 ## 2 Set-up and use
 
@@ -96,26 +110,35 @@ While designing, one bench runs at one corner with
 
 ## 3 Benches
 
-Each bench is a plain ngspice deck in `benches/`. The following table gives
-the CPU time of one run at the typical corner, on one thread of this machine.
+Each bench is a plain ngspice deck in `benches/`, listed in
+`signoff/nartic.toml` with the longest runs first. The following table gives
+each bench's runs and CPU time in one whole sign-off run (CI in a clean
+clone of CPU_COMMIT, eight runs at a time on 8 cores, so the wall time of
+each run is close to its CPU time), beside the budget of the plan.
 
-| Bench | Runs a sign-off | CPU time of one run at tt |
-|---|---|---|
-| rect_eff | 3 | 110 s |
-| rect_clamp | 15 | 213 s |
-| ldo_reg | 3 | 10 s |
-| ldo_loop | 6 | 2 s |
-| bias_start | 3 | 2 s |
-| por_trip | 3 | 16 s |
-| release_margin | 20 (samples at tt) | 3 s |
-| offset | 60 (20 samples a corner) | 85 s |
-| quiescent | 1 | 769 s |
-| frame | 3 | 1959 s |
-| onset | 6 | 1416 s |
-| ask | 6 | 2591 s |
+CPU_TABLE
 
-The times are those of the runs in one whole sign-off run, each on one
-thread while eight ran together on 8 cores, so they are close to CPU time.
+The plan's budget is 12,000 CPU-seconds and 30 minutes on 8 cores for a whole
+run; this run is over it, and the miss is listed in `signoff/pending`
+(ci_cpu_budget). A whole-chip transient needs about 2,600 time points a
+simulated microsecond, about 190 a carrier cycle, and a run of frame without
+its regulator took 24% less CPU time for the same points (30 us, tt).
+
+The decks in `benches/dev/` were used only while designing and are not part
+of sign-off. Each includes the fixtures as a bench in `benches/` does and
+runs with the kit's corner libraries placed before it, as in a run.sp that
+`signoff sim` writes.
+
+| Deck | For |
+|---|---|
+| bridge_drop.sp, bridge_leak.sp | bridge current into a held rail from a held antenna peak, and its reverse leakage with no field |
+| rect_eff_nolift.sp | rect_eff with the bootstrap lift taken out, for the lift's worth |
+| hold_dev.sp | nartic_rf alone through three pauses: the limiter's held drive and hold window |
+| pause_dev.sp | the demodulator through pauses in the three regimes |
+| demod_dev.sp, dcmp_dev.sp | the demodulator's idle currents and one pause with stand-ins; the comparator's thresholds in both modes and the trim span |
+| clkx_dev.sp | clock edges per carrier cycle from the clock extractor |
+| ldo_start_dev.sp, ldo_step_dev.sp | one start of the regulator with its internal nodes, and load steps on it settled |
+| logic_dev.sp | the calibration logic in d_cosim against a comparator stand-in |
 
 ## 4 Layout of the repository
 
@@ -124,7 +147,7 @@ thread while eight ran together on 8 cores, so they are close to CPU time.
 | `cells/` | xschem leaf cells, one block a file |
 | `spice/` | hand-written levels above the leaves: `nartic`, `nartic_rf`, `nartic_ctl`, `nartic_demod`, `nartic_logic`, `nartic_tank` |
 | `rtl/` | the calibration logic and its `d_cosim` wrapper |
-| `benches/` | the ngspice benches, the reader fixture and the reference fixture |
+| `benches/` | the ngspice benches, the reader fixture and the reference fixture; `benches/dev/` the design decks |
 | `measure/` | Python measurement code (frame faults, edges, phase margin) |
 | `tests/` | pytest tests of the measurement code |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
