@@ -26,12 +26,13 @@ RTXD   TXD 0 1k
 XWPB   PB 0 cparasitic C=30f
 XWNB   NB 0 cparasitic C=30f
 
-* reltol=1e-3 halves the CPU time of 1e-4. With the default vntol and
-* abstol, the isolated p-well's diodes (isolbox: rs and n=100 leakage terms
-* carrying femtoamperes) stopped onset at slow and ask at tt and fast with a
-* time step too small. 10 uV and 10 pA, far below any figure printed here,
-* let them converge (design notes, 4.6).
-.option reltol=1e-3 vntol=1e-5 abstol=1e-11
+* The isolated p-well's diodes (isolbox: rs and n=100 leakage terms carrying
+* femtoamperes) stopped onset at slow with a time step too small at 0.67 us,
+* at reltol 1e-3 and again with vntol and abstol eased (whole sign-off run).
+* onset keeps the sign-off's reltol of 1e-4, as the tool notes advise for
+* the kit's PSP models, with 10 uV and 10 pA, far below any figure printed
+* here (design notes, 4.6).
+.option vntol=1e-5 abstol=1e-11
 
 .control
 set num_threads=1

@@ -462,8 +462,10 @@ femtoamperes. At reltol 1e-3 onset stopped with a time step too small at
 0.67 us at slow, ask at 0.85 us at tt (1.5 V) and at 58.9 us at fast
 (whole sign-off run). reltol 1e-4 passes but doubles the CPU time (354
 against 149 CPU-seconds for onset at slow). vntol of 10 uV and abstol of 10
-pA, far below any figure printed, let both loads of onset at slow converge
-at reltol 1e-3. The ask case at 3.3 V also stopped at its first time step,
+pA, far below any figure printed, let ask and rect_clamp converge at every
+corner. onset at slow with 20 uA still stopped at 0.67 us with them at
+reltol 1e-3 once the limiter had changed (whole CI run), so onset keeps
+reltol 1e-4 with the same vntol and abstol. The ask case at 3.3 V also stopped at its first time step,
 because an .ic put 2.9 V on VRECT with every other node at zero; a bench
 current now charges the storage capacitor within 0.55 us, so every block
 powers up with the rail.
