@@ -30,16 +30,17 @@ trims the demodulator's comparator before any data leaves the chip.
 ## 1 Results
 
 The table below gives each row of the specification with the worst figure at
-each corner. The figures come from `signoff sim` runs of each bench at each
-corner on the design as committed, and the whole sign-off run of CI
-(`signoff run signoff/nartic.toml`) repeats them. Every figure comes from
-ngspice on the xschem schematics with estimated wire loads, since no block is
-drawn yet; no figure comes from a model. A row that is not met is listed in
+each corner from one whole sign-off run (`signoff run signoff/nartic.toml`,
+CI in a clean clone of commit e24f5d9). onset stopped at slow with 20 uA in
+that run; its figures come from a `signoff sim` run of the current deck at
+the three corners (commit e16cf66). Every figure comes from ngspice on the
+xschem schematics with estimated wire loads, since no block is drawn yet; no
+figure comes from a model. A row that is not met is listed in
 `signoff/pending` with its reason.
 
 | Row | Limit | tt | slow | fast | Bench | State |
 |---|---|---|---|---|---|---|
-| rectifier_efficiency | >= 50 % | 66.1 % | 74.5 % | 55.1 % | rect_eff at 2.0 V, 20 uA | met on the schematic (core not drawn) |
+| rectifier_efficiency | >= 50 % | 66.1 % | 74.5 % | 55.0 % | rect_eff at 2.0 V, 20 uA | met on the schematic (core not drawn) |
 | rectifier_efficiency_typical (stretch) | >= 65 % | 66.1 % | | | rect_eff | met on the schematic |
 | rail_clamp | <= 3.3 V | 2.789 V | 2.823 V | 2.784 V | rect_clamp at 4.0 V | met on the schematic |
 | limiter_stability | <= 20 mV | 4.4 mV | 7.0 mV | 3.5 mV | rect_clamp at 4.0 V | met on the schematic |
@@ -54,7 +55,7 @@ drawn yet; no figure comes from a model. A row that is not met is listed in
 | ready_time | <= 50 us | 21.5 us | 25.6 us | 18.4 us | frame at 0.4 V | met |
 | function_typical | 0 faults | 0 | | | frame at 0.4 V | met |
 | function | 0 faults | 0 | 0 | 8 | frame at 0.4 V | missed at fast |
-| ask_decode | 0 errors | 0 | 4 | 8 | ask at 1.5 and 3.3 V | missed at slow and fast |
+| ask_decode | 0 errors | 0 | 4 | 8 | ask at 1.5 and 3.3 V | met at tt, missed at slow and fast |
 | model_efficiency_agreement | <= 3 pp | | | | model_eff | model not built |
 | model_inventory_frame (stretch) | 0 errors | | | | model_frame | model not built |
 | logic_bench, logic_reset, logic slack and routing | | | | | logic benches and flow | not built |
@@ -75,12 +76,12 @@ The project's own rows come from the design review.
 | vdd12_start_time | <= 10 us | 3.9 us | 5.9 us | 3.2 us | ldo_reg, BOK to VDD12 valid | met |
 | regulator_supply_current | <= 4 uA | 2.96 uA | 2.51 uA | 3.57 uA | ldo_reg | met |
 | vdd12_peak_brownout | <= 1.32 V | 1.268 V | 1.245 V | 1.316 V | brownout, 0.8 V for 5 us | met |
-| reset_falling_rail | >= 1.10 V | | 1.216 V | 1.228 V | por_trip | met |
+| reset_falling_rail | >= 1.10 V | 1.222 V | 1.216 V | 1.228 V | por_trip | met |
 | reset_release_margin | >= 0 mV, 20 samples | 29.2 mV | | | release_margin | met; runs at tt only |
 | offset_hold_edges | 0, 20 samples | 0 | 0 | 0 | offset | met |
 | frame_pause_dip | >= 40 mV | 76.5 mV | 137.8 mV | 95.2 mV | frame at 0.4 V, both edges | met |
 | frame_shunt_hold | <= 3 % | 3.2 % | 2.2 % | 31.8 % | frame at 0.4 V | missed at tt and fast |
-| ask_pause_dip | >= 40 mV | 44.7 mV | -2.8 mV | 21.8 mV | ask, both edges | missed at slow and fast |
+| ask_pause_dip | >= 40 mV | 44.8 mV | -2.8 mV | 21.8 mV | ask, both edges | missed at slow and fast |
 | ask_shunt_hold | <= 3 % | 6.8 % | 1349 % | 44.7 % | ask | missed |
 | ask_rail_settled | <= 30 mV | 3.4 mV | 16.7 mV | 172 mV | ask at 1.5 V | missed at fast |
 | ask_reset_held | 0 | 0 | 0 | 1 | ask | missed at fast |
@@ -113,10 +114,30 @@ While designing, one bench runs at one corner with
 Each bench is a plain ngspice deck in `benches/`, listed in
 `signoff/nartic.toml` with the longest runs first. The following table gives
 each bench's runs and CPU time in one whole sign-off run (CI in a clean
-clone of CPU_COMMIT, eight runs at a time on 8 cores, so the wall time of
+clone of e24f5d9, eight runs at a time on 8 cores, so the wall time of
 each run is close to its CPU time), beside the budget of the plan.
 
-CPU_TABLE
+| Bench | Runs | CPU-seconds, all runs | Budget of the plan |
+|---|---|---|---|
+| frame | 3 | 8,414 | 3,000 |
+| ask | 6 | 6,509 | 3,000 |
+| rect_clamp | 15 | 3,675 | 1,500 |
+| offset | 60 | 1,092 | 1,500 |
+| onset | 6 | 1,657 | 600 |
+| quiescent | 1 | 494 | 200 |
+| rect_step | 3 | 634 | in "the rest", 800 |
+| rect_eff | 3 | 466 | 400 |
+| brownout | 3 | 50 | in "the rest", 800 |
+| release_margin | 20 | 54 | in "the rest", 800 |
+| ldo_reg | 3 | 71 | in "the rest", 800 |
+| por_trip | 3 | 45 | in "the rest", 800 |
+| bias_start | 3 | 3 | in "the rest", 800 |
+| ldo_loop | 6 | 9 | in "the rest", 800 |
+| total | | 23,176 | 12,000 with model and logic |
+
+The onset row is from the `signoff sim` run of the current deck (reltol 1e-4,
+commit e16cf66), since the whole run stopped one of its runs at 1e-3. The
+whole run took 77 minutes on 8 cores; frame at slow alone took 71 minutes.
 
 The plan's budget is 12,000 CPU-seconds and 30 minutes on 8 cores for a whole
 run; this run is over it, and the miss is listed in `signoff/pending`
