@@ -22,10 +22,10 @@ ILREF  LREF LD 25u
 XLD    LD LD 0 0 sg13_hv_nmos w=4u l=2u ng=1
 XLM    VR LD 0 0 sg13_hv_nmos w=4u l=2u ng=1
 
-* The isolated p-well's diodes (isolbox) carry femtoamperes and stopped
-* rect_clamp at slow and 0.2 V with a time step too small at the default
-* tolerances; 10 uV and 10 pA, far below any figure printed here, let them
-* converge (design notes, 4.6).
+* The same tolerances as rect_clamp, whose isolated p-well diodes (isolbox,
+* femtoamperes) stopped it at slow and 0.2 V with a time step too small at
+* the defaults; 10 uV and 10 pA are far below any figure printed here
+* (design notes, 4.6).
 .option vntol=1e-5 abstol=1e-11
 
 .control
