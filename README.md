@@ -124,6 +124,7 @@ each run is close to its CPU time), beside the budget of the plan.
 | rect_clamp | 15 | 3,675 | 1,500 |
 | offset | 60 | 1,092 | 1,500 |
 | onset | 6 | 1,657 | 600 |
+| modulation | 6 | 757 in `signoff sim` runs, one a corner (not in that run) | in "the rest", 800 |
 | quiescent | 1 | 494 | 200 |
 | rect_step | 3 | 634 | in "the rest", 800 |
 | rect_eff | 3 | 466 | 400 |
@@ -169,7 +170,7 @@ runs with the kit's corner libraries placed before it, as in a run.sp that
 | `spice/` | hand-written levels above the leaves: `nartic`, `nartic_rf`, `nartic_ctl`, `nartic_demod`, `nartic_logic`, `nartic_tank` |
 | `rtl/` | the calibration logic and its `d_cosim` wrapper |
 | `benches/` | the ngspice benches, the reader fixture and the reference fixture; `benches/dev/` the design decks |
-| `measure/` | Python measurement code (frame faults, edges, phase margin) |
+| `measure/` | Python measurement code (frame faults, edges, phase margin, modulation depth) |
 | `tests/` | pytest tests of the measurement code |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review table and design notes |
