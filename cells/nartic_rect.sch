@@ -63,12 +63,6 @@ C {lab_pin.sym} 720 370 0 0 {name=l25 lab=KB}
 C {lab_pin.sym} 680 400 0 0 {name=l26 lab=LA}
 C {lab_pin.sym} 720 430 0 0 {name=l27 lab=VLIFT}
 C {lab_pin.sym} 720 400 0 0 {name=l28 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1300 400 0 0 {name=CWA model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1300 370 0 0 {name=l35 lab=GA}
-C {lab_pin.sym} 1300 430 0 0 {name=l36 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 400 0 0 {name=CWB model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1400 370 0 0 {name=l37 lab=GB}
-C {lab_pin.sym} 1400 430 0 0 {name=l38 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MNRA l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l99 lab=LA}
 C {lab_pin.sym} 880 0 0 0 {name=l100 lab=GA}
@@ -555,28 +549,3 @@ C {lab_pin.sym} 900 4830 0 0 {name=lm237 lab=ILIM}
 C {lab_pin.sym} 860 4860 0 0 {name=lm238 lab=SGF}
 C {lab_pin.sym} 900 4890 0 0 {name=lm239 lab=VSS}
 C {lab_pin.sym} 900 4860 0 0 {name=lm240 lab=VSS}
-T {wire loads} 80 5000 0 0 0.2 0.2 {}
-T {gate run of the shunt} 40 5170 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 100 5120 0 0 {name=CWS model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 100 5090 0 0 {name=lm241 lab=SG}
-C {lab_pin.sym} 100 5150 0 0 {name=lm242 lab=VSS}
-T {peak node} 300 5170 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 360 5120 0 0 {name=CWP model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 360 5090 0 0 {name=lm243 lab=AP}
-C {lab_pin.sym} 360 5150 0 0 {name=lm244 lab=VSS}
-T {limiter supply run} 560 5170 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 620 5120 0 0 {name=CWV model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 620 5090 0 0 {name=lm245 lab=VLIM}
-C {lab_pin.sym} 620 5150 0 0 {name=lm246 lab=VSS}
-T {divider tap} 820 5170 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 880 5120 0 0 {name=CWT model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 880 5090 0 0 {name=lm247 lab=TAP}
-C {lab_pin.sym} 880 5150 0 0 {name=lm248 lab=VSS}
-T {deep tap} 1080 5170 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1140 5120 0 0 {name=CWD model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1140 5090 0 0 {name=lm249 lab=TAPD}
-C {lab_pin.sym} 1140 5150 0 0 {name=lm250 lab=VSS}
-T {window tail} 1340 5170 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 5120 0 0 {name=CWW model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1400 5090 0 0 {name=lm251 lab=CSW}
-C {lab_pin.sym} 1400 5150 0 0 {name=lm252 lab=VSS}
