@@ -48,11 +48,11 @@ proc dev {name gen x y args} {
     return $def
 }
 
-# A pin is where a riser on Metal4 starts: net, x, y, width, and whether it
-# starts from Metal3
-proc pin {row net x y {width 0.3} {from3 1}} {
+# A pin is where a riser on Metal4 starts: net, x, y, width, the height of
+# the Metal3 under it (0 where it starts on Metal4)
+proc pin {row net x y {width 0.3} {height 0.2}} {
     global pins
-    lappend pins($row) [list $net $x $y $width $from3]
+    lappend pins($row) [list $net $x $y $width $height]
 }
 
 # -----------------------------------------------------------------------------
@@ -108,25 +108,26 @@ proc wire_mos {name} {
             pin $row $terminal $x $cy
         }
     } else {
+        # Drain risers stand on every fourth stripe and source risers halfway
+        # between them, each nearly two stripes wide.
         set height [expr {min(1.5, $w / 8.0)}]
-        set riser [expr {min(1.0, $pitch - 0.3)}]
+        set riser [expr {min(1.2, 2 * $pitch - 0.3)}]
         foreach terminal [list $drain $source] first {0 1} level {-1 1} {
             set y [expr {$cy + $level * $w / 4.0}]
-            set xl [expr {$x0 + $first * $pitch}]
-            set xr $xl
             for {set k $first} {$k <= $nf} {incr k 2} {
                 set x [expr {$x0 + $k * $pitch}]
                 rect via2 [expr {$x - 0.1}] [expr {$y - $height + 0.05}] [expr {$x + 0.1}] [expr {$y + $height - 0.05}]
-                set xr $x
-                if {$k % 4 == $first} {pin $row $terminal $x $y $riser}
             }
-            rect m3 [expr {$xl - 0.2}] [expr {$y - $height}] [expr {$xr + 0.2}] [expr {$y + $height}]
+            for {set k [expr {2 * $first}]} {$k <= $nf} {incr k 4} {
+                pin $row $terminal [expr {$x0 + $k * $pitch}] $y $riser [expr {2 * $height}]
+            }
+            rect m3 [expr {$x0 - 0.2}] [expr {$y - $height}] [expr {$x0 + $nf * $pitch + 0.2}] [expr {$y + $height}]
         }
     }
 
     # Body tab on the ring, for bodies that are not the substrate
     if {[string match *pmos $gen] || $body ne "VSS"} {
-        set x [expr {$cx + $ringx + 0.25}]
+        set x [expr {$cx + $ringx + 0.5}]
         rect m1 [expr {$cx + $ringx - 0.16}] [expr {$cy - 0.3}] [expr {$x + 0.3}] [expr {$cy + 0.3}]
         rect m2 [expr {$x - 0.25}] [expr {$cy - 0.25}] [expr {$x + 0.25}] [expr {$cy + 0.25}]
         rect m3 [expr {$x - 0.25}] [expr {$cy - 0.25}] [expr {$x + 0.25}] [expr {$cy + 0.25}]
@@ -197,15 +198,18 @@ proc cap {name row x y w l nx ny} {
 # -----------------------------------------------------------------------------
 # Each row of devices has a channel above it with one Metal3 track per net.
 # Nets that reach several channels are joined by Metal4 trunks on the left.
-set wide {LA 6.0 LB 6.0 VRECT 6.0 VSS 6.0}
-set trunks {}
+# The bridge nets carry 23 mA at peak. In the bridge row their risers and
+# tracks are doubled on Metal5, and their tracks come first.
+set wide {LA LB VRECT VSS}
 
 proc channel {row base} {
     global pins wide tracks
     set names [lsort -unique [lmap one $pins($row) {lindex $one 0}]]
+    set names [concat [lmap net $wide {expr {$net in $names ? $net : [continue]}}] \
+                      [lmap net $names {expr {$net in $wide ? [continue] : $net}}]]
     set y $base
     foreach net $names {
-        set width [expr {$row eq "bridge" && [dict exists $wide $net] ? [dict get $wide $net] : 0.5}]
+        set width [expr {$net in $wide ? ($row eq "bridge" ? 12.0 : 2.0) : 0.5}]
         set track($net) [expr {$y + $width / 2.0}]
         set size($net) $width
         set y [expr {$y + $width + 0.8}]
@@ -213,14 +217,25 @@ proc channel {row base} {
     foreach net $names {
         set xs {}
         foreach one $pins($row) {
-            lassign $one name x y0 width from3
+            lassign $one name x y0 width height
             if {$name ne $net} continue
             lappend xs $x
             set half [expr {$width / 2.0}]
-            rect m4 [expr {$x - $half}] [expr {$y0 - 0.2}] [expr {$x + $half}] [expr {$track($net) + min(0.2, $size($net) / 2.0)}]
-            foreach level [lrange [list $track($net) $y0] 0 $from3] {
-                rect via3 [expr {$x - $half + 0.05}] [expr {$level - 0.1}] [expr {$x + $half - 0.05}] [expr {$level + 0.1}]
+            set top [expr {$track($net) + $size($net) / 2.0}]
+            rect m4 [expr {$x - $half}] [expr {$y0 - max(0.2, $height / 2.0)}] [expr {$x + $half}] $top
+            foreach level [list $track($net) $y0] tall [list $size($net) $height] {
+                if {$tall == 0} continue
+                set reach [expr {max(0.1, $tall / 2.0 - 0.05)}]
+                rect via3 [expr {$x - $half + 0.05}] [expr {$level - $reach}] [expr {$x + $half - 0.05}] [expr {$level + $reach}]
             }
+            if {$row eq "bridge" && $net in $wide && $width > 1.0} {
+                rect m5 [expr {$x - $half}] [expr {$y0 - $height / 2.0}] [expr {$x + $half}] [expr {$base - 0.5}]
+                rect via4 [expr {$x - $half + 0.05}] [expr {$y0 - $height / 2.0 + 0.05}] [expr {$x + $half - 0.05}] [expr {$base - 0.6}]
+                rect via4 [expr {$x - $half + 0.05}] [expr {$track($net) - $size($net) / 2.0 + 0.05}] [expr {$x + $half - 0.05}] [expr {$top - 0.05}]
+            }
+        }
+        if {$row eq "bridge" && $net in $wide} {
+            rect m5 [expr {[tcl::mathfunc::min {*}$xs] - 0.6}] [expr {$track($net) - $size($net) / 2.0}] [expr {[tcl::mathfunc::max {*}$xs] + 0.6}] $top
         }
         set half [expr {$size($net) / 2.0}]
         lappend tracks($net) [list $row [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $track($net) $half]
@@ -367,7 +382,7 @@ foreach net [lsort [array names tracks]] {
         rect m3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
         continue
     }
-    set width [expr {[dict exists $wide $net] ? 4.0 : 0.5}]
+    set width [expr {$net in $wide ? 6.0 : 0.5}]
     set xt [expr {$left - $width / 2.0}]
     set left [expr {$left - $width - 1.0}]
     set ys {}
@@ -379,7 +394,12 @@ foreach net [lsort [array names tracks]] {
     }
     set low [tcl::mathfunc::min {*}$ys]
     if {$net eq "VSS"} {set low -5.0}
-    rect m4 [expr {$xt - $width / 2.0}] [expr {$low - 0.5}] [expr {$xt + $width / 2.0}] [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
+    set high [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
+    rect m4 [expr {$xt - $width / 2.0}] [expr {$low - 0.5}] [expr {$xt + $width / 2.0}] $high
+    if {$net in $wide} {
+        rect m5 [expr {$xt - $width / 2.0}] [expr {$low - 0.5}] [expr {$xt + $width / 2.0}] $high
+        rect via4 [expr {$xt - $width / 2.0 + 0.05}] [expr {$low - 0.45}] [expr {$xt + $width / 2.0 - 0.05}] [expr {$high - 0.05}]
+    }
     set trunk($net) $xt
     if {$net in $ports} {
         box ${xt}um [expr {[tcl::mathfunc::max {*}$ys]}]um ${xt}um [expr {[tcl::mathfunc::max {*}$ys]}]um
