@@ -59,19 +59,23 @@ proc pin {row net x y {width 0.3} {height 0.2}} {
 # Transistors
 # -----------------------------------------------------------------------------
 set hv {guard 1 viagate 100}
-set pmos {}
-
-proc mos {name row gen x y w l nf {net {}}} {
+# A flip of -1 mirrors a device and its wiring left to right.
+proc mos {name row gen x y w l nf {net {}} {flip 1}} {
     global hv info
     dev $name $gen $x $y w $w l $l nf $nf {*}$hv
-    set info($name) [list $row $gen $x $y $w $l $nf $net]
+    if {$flip < 0} {
+        select cell $name
+        sideways
+        select clear
+    }
+    set info($name) [list $row $gen $x $y $w $l $nf $net $flip]
 }
 
 # Straps on Metal3 join the drains and the sources, a bar above the guard
 # ring joins the gates, and risers on Metal4 take them up to the channel.
 proc wire_mos {name} {
     global info nets
-    lassign $info($name) row gen cx cy w l nf net
+    lassign $info($name) row gen cx cy w l nf net flip
     if {$net eq ""} {set net $name}
     lassign $nets($net) drain gate source body
     set pitch [expr {$l + 0.38}]
@@ -84,23 +88,24 @@ proc wire_mos {name} {
     set gy [expr {$cy + $w / 2.0 + 0.22}]
     set by [expr {$cy - $w / 2.0 - 0.22}]
     set bar [expr {$cy + $ringy + 0.5}]
-    set gx [expr {$cx - $ringx - 0.6}]
+    set gx [expr {$cx - $flip * ($ringx + 0.6)}]
     for {set j 0} {$j < $nf} {incr j} {
-        set x [expr {$cx + ($j + 0.5 - $nf / 2.0) * $pitch}]
+        set x [expr {$cx + $flip * ($j + 0.5 - $nf / 2.0) * $pitch}]
         rect m2 [expr {$x - $pad}] [expr {$gy - 0.145}] [expr {$x + $pad}] [expr {$bar + 0.2}]
         rect m2 [expr {$x - $pad}] [expr {$cy - $ringy - 0.5}] [expr {$x + $pad}] [expr {$by + 0.145}]
         cut via2 $x $bar
     }
-    rect m3 [expr {$gx - 0.2}] [expr {$bar - 0.2}] [expr {$x + 0.2}] [expr {$bar + 0.2}]
+    rect m3 [expr {min($gx, $x) - 0.2}] [expr {$bar - 0.2}] [expr {max($gx, $x) + 0.2}] [expr {$bar + 0.2}]
     pin $row $gate $gx $bar
 
     # Drains and sources
-    set x0 [expr {$cx - $nf * $pitch / 2.0}]
+    set x0 [expr {$cx - $flip * $nf * $pitch / 2.0}]
+    set pitch [expr {$flip * $pitch}]
     if {$nf == 1} {
         foreach k {0 1} terminal [list $drain $source] side {-1 1} {
             set x [expr {$x0 + $k * $pitch}]
             if {$w < 1.0} {
-                set outer [expr {$x + $side * 0.35}]
+                set outer [expr {$x + $flip * $side * 0.35}]
                 rect m2 [expr {min($x, $outer)}] [expr {$cy - $half}] [expr {max($x, $outer)}] [expr {$cy + $half}]
             }
             rect m3 [expr {$x - 0.2}] [expr {$cy - 0.2}] [expr {$x + 0.2}] [expr {$cy + 0.2}]
@@ -111,7 +116,7 @@ proc wire_mos {name} {
         # Drain risers stand on every fourth stripe and source risers halfway
         # between them, each nearly two stripes wide.
         set height [expr {min(1.5, $w / 8.0)}]
-        set riser [expr {min(1.2, 2 * $pitch - 0.3)}]
+        set riser [expr {min(1.2, 2 * abs($pitch) - 0.3)}]
         foreach terminal [list $drain $source] first {0 1} level {-1 1} {
             set y [expr {$cy + $level * $w / 4.0}]
             for {set k $first} {$k <= $nf} {incr k 2} {
@@ -121,14 +126,17 @@ proc wire_mos {name} {
             for {set k [expr {2 * $first}]} {$k <= $nf} {incr k 4} {
                 pin $row $terminal [expr {$x0 + $k * $pitch}] $y $riser [expr {2 * $height}]
             }
-            rect m3 [expr {$x0 - 0.2}] [expr {$y - $height}] [expr {$x0 + $nf * $pitch + 0.2}] [expr {$y + $height}]
+            set xn [expr {$x0 + $nf * $pitch}]
+            rect m3 [expr {min($x0, $xn) - 0.2}] [expr {$y - $height}] [expr {max($x0, $xn) + 0.2}] [expr {$y + $height}]
         }
     }
 
     # Body tab on the ring, for bodies that are not the substrate
     if {[string match *pmos $gen] || $body ne "VSS"} {
-        set x [expr {$cx + $ringx + 0.5}]
-        rect m1 [expr {$cx + $ringx - 0.16}] [expr {$cy - 0.3}] [expr {$x + 0.3}] [expr {$cy + 0.3}]
+        set x [expr {$cx + $flip * ($ringx + 0.5)}]
+        set edge [expr {$cx + $flip * ($ringx - 0.16)}]
+        set end  [expr {$x + $flip * 0.3}]
+        rect m1 [expr {min($edge, $end)}] [expr {$cy - 0.3}] [expr {max($edge, $end)}] [expr {$cy + 0.3}]
         rect m2 [expr {$x - 0.25}] [expr {$cy - 0.25}] [expr {$x + 0.25}] [expr {$cy + 0.25}]
         rect m3 [expr {$x - 0.25}] [expr {$cy - 0.25}] [expr {$x + 0.25}] [expr {$cy + 0.25}]
         cut via1 $x $cy
@@ -253,13 +261,13 @@ proc mirror {side x} {
     expr {$side eq "A" ? $x : 2 * $axis - $x}
 }
 
-foreach side {A B} upper {MN3 MN4} {
+foreach side {A B} upper {MN3 MN4} flip {1 -1} {
     for {set part 0} {$part < 4} {incr part} {
-        mos ${upper}_$part bridge sg13_hv_nmos [mirror $side 95] [expr {8 + 10 * $part}] 5 0.6 20 X$upper
+        mos ${upper}_$part bridge sg13_hv_nmos [mirror $side 95] [expr {8 + 10 * $part}] 5 0.6 20 X$upper $flip
     }
-    mos XMS${side}1 bridge sg13_hv_nmos [mirror $side 113] 10 10 0.45 4
-    mos XMS${side}2 bridge sg13_hv_nmos [mirror $side 120.5] 10 10 0.45 2
-    mos XMNR$side   bridge sg13_hv_nmos [mirror $side 126] 7 4 0.6 1
+    mos XMS${side}1 bridge sg13_hv_nmos [mirror $side 113] 10 10 0.45 4 {} $flip
+    mos XMS${side}2 bridge sg13_hv_nmos [mirror $side 120.5] 10 10 0.45 2 {} $flip
+    mos XMNR$side   bridge sg13_hv_nmos [mirror $side 126] 7 4 0.6 1 {} $flip
 
     set x1 [expr {min([mirror $side 80], [mirror $side 131])}]
     set x2 [expr {max([mirror $side 80], [mirror $side 131])}]
@@ -278,7 +286,7 @@ foreach side {A B} upper {MN3 MN4} {
 }
 
 mos XMN1 bridge sg13_hv_nmos 144 10 5 0.45 16
-mos XMN2 bridge sg13_hv_nmos 216 10 5 0.45 16
+mos XMN2 bridge sg13_hv_nmos 216 10 5 0.45 16 {} -1
 mos MSH_0 bridge sg13_hv_nmos $axis 10 10 0.45 50 XMSH
 mos MSH_1 bridge sg13_hv_nmos $axis 27 10 0.45 50 XMSH
 
