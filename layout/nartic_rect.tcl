@@ -115,7 +115,7 @@ proc wire_mos {name} {
     } else {
         # Drain risers stand on every fourth stripe and source risers halfway
         # between them, each nearly two stripes wide.
-        set height [expr {min(1.5, $w / 8.0)}]
+        set height [expr {min(2.0, $w / 5.0)}]
         set riser [expr {min(1.2, 2 * abs($pitch) - 0.3)}]
         foreach terminal [list $drain $source] first {0 1} level {-1 1} {
             set y [expr {$cy + $level * $w / 4.0}]
@@ -127,13 +127,14 @@ proc wire_mos {name} {
                 pin $row $terminal [expr {$x0 + $k * $pitch}] $y $riser [expr {2 * $height}]
             }
             set xn [expr {$x0 + $nf * $pitch}]
-            rect m3 [expr {min($x0, $xn) - 0.2}] [expr {$y - $height}] [expr {max($x0, $xn) + 0.2}] [expr {$y + $height}]
+            set reach [expr {$riser / 2.0 + 0.05}]
+            rect m3 [expr {min($x0, $xn) - $reach}] [expr {$y - $height}] [expr {max($x0, $xn) + $reach}] [expr {$y + $height}]
         }
     }
 
     # Body tab on the ring, for bodies that are not the substrate
     if {[string match *pmos $gen] || $body ne "VSS"} {
-        set x [expr {$cx + $flip * ($ringx + 0.5)}]
+        set x [expr {$cx + $flip * ($ringx + 0.75)}]
         set edge [expr {$cx + $flip * ($ringx - 0.16)}]
         set end  [expr {$x + $flip * 0.3}]
         rect m1 [expr {min($edge, $end)}] [expr {$cy - 0.3}] [expr {max($edge, $end)}] [expr {$cy + 0.3}]
@@ -152,7 +153,6 @@ proc wire_mos {name} {
 # even number of them, so both ends of a chain lie at its top.
 proc chain {name row x base count length} {
     global nets
-    set ends {}
     set top [expr {$base + $length + 0.24}]
     set low [expr {$base - 0.24}]
     for {set k 0} {$k < $count} {incr k} {
@@ -352,7 +352,7 @@ foreach {row gen list} $rows {
     set y [expr {$next + 8.0}]
     foreach {name w l nf} $list {
         set pitch [expr {$l + 0.38}]
-        set half [expr {$nf * $pitch / 2.0 + 1.4}]
+        set half [expr {$nf * $pitch / 2.0 + 1.6}]
         set x [expr {$x + $half}]
         mos $name $row $gen $x $y $w $l $nf
         set x [expr {$x + $half + 3.0}]
