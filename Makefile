@@ -13,9 +13,9 @@ RTL      := rtl/nartic_cal_cosim.sv rtl/nartic_cal.sv
 VLNGGEN  := /usr/local/share/ngspice/scripts/vlnggen
 PYTHON   ?= python3
 
-.PHONY: all deps netlist rtl test signoff clean
+.PHONY: all deps netlist rtl layout test signoff clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 # -----------------------------------------------------------------------------
 # xschem leaf cells
@@ -45,6 +45,18 @@ build/rtl/nartic_cal_cosim.so: $(RTL)
 	    > ../nartic_cal_cosim.log 2>&1
 	@test -f build/rtl/nartic_cal_cosim/.so || { echo "vlnggen built no library (see build/rtl/nartic_cal_cosim.log)"; exit 1; }
 	mv build/rtl/nartic_cal_cosim/.so $@
+
+# -----------------------------------------------------------------------------
+# Drawn rectifier core
+# -----------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/nartic_rect.gds
+
+build/layout/nartic_rect.gds: layout/nartic_rect.tcl build/cells/nartic_rect.spice
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/nartic_rect.log 2>&1 < /dev/null
+	@test -f $@ || { echo "magic wrote no $@ (see build/layout/nartic_rect.log)"; exit 1; }
 
 # -----------------------------------------------------------------------------
 # Tests

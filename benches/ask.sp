@@ -9,7 +9,7 @@
 .include ../spice/nartic_logic.spice
 
 .param vrect = 2.0
-.param tfreeze = 16u
+.param tfreeze = 22u
 
 * -----------------------------------------------------------------------------
 * Reader servo
@@ -17,25 +17,27 @@
 * The reader's amplitude SRV (1 = the strongest field, 4.0 V) is a PI servo
 * on the rail, free down to no field and capped at the strongest. It starts
 * from a field near the answer and freezes at tfreeze, before the pauses.
-.param srv0 = {vrect > 3 ? 1 : 0.02}
-* FRZ runs the servo and ramps to 0 over the last microsecond before tfreeze.
+.param srv0 = {vrect > 3 ? 1 : 0.023 * vrect}
+* FRZ runs the servo once the precharge below has ended, so the integrator
+* does not wind up on the rising rail, and ramps to 0 over the last
+* microsecond before tfreeze.
 * The integrator's current is continuous: a conductance of 10 uS pulls INT
 * back inside 0 to 1 (anti-windup), so no switched current makes the solver
 * chatter where the servo rests on its floor or cap.
-VFRZ   FRZ 0 PWL(0 1 {tfreeze - 1u} 1 {tfreeze} 0)
+VFRZ   FRZ 0 PWL(0 0 0.55u 0 0.6u 1 {tfreeze - 1u} 1 {tfreeze} 0)
 VTGT   TGT 0 {vrect}
 BERR   ERR 0 V = V(TGT) - V(VRECT)
 CINT   INT 0 1p IC={srv0}
-BINT   0 INT I = V(FRZ) * 2.3e-8 * V(ERR)
+BINT   0 INT I = V(FRZ) * 7e-8 * V(ERR)
 +             - 1e-5 * (max(V(INT) - 1, 0) - max(-V(INT), 0))
-BSRV   SRV 0 V = min(1, max(0, V(INT) + V(FRZ) * 0.07 * V(ERR)))
+BSRV   SRV 0 V = min(1, max(0, V(INT) + V(FRZ) * 0.12 * V(ERR)))
 
-* pauses from 18 us, 18.88 us apart
+* pauses from 24 us, 18.88 us apart, after calibration at every corner
 VPAU   PAU 0 PWL(0 1
-+ 18u 1 19u 0.9 27.44u 0.9 28.44u 1
-+ 36.88u 1 37.88u 0.9 46.32u 0.9 47.32u 1
-+ 55.76u 1 56.76u 0.9 65.2u 0.9 66.2u 1
-+ 74.64u 1 75.64u 0.9 84.08u 0.9 85.08u 1)
++ 24u 1 25u 0.9 33.44u 0.9 34.44u 1
++ 42.88u 1 43.88u 0.9 52.32u 0.9 53.32u 1
++ 61.76u 1 62.76u 0.9 71.2u 0.9 72.2u 1
++ 80.64u 1 81.64u 0.9 90.08u 0.9 91.08u 1)
 BENV   ENV 0 V = V(SRV) * V(PAU)
 XRDR   LA LB ENV reader vind=4.0
 
@@ -72,20 +74,23 @@ CCDN   CALDONE 0 20f
 RTXD   TXD 0 1k
 
 * started near settled: a bench current charges the storage capacitor to the
-* target (the limiter's level at most) within the first 0.55 us, so every
+* target (the limiter's level at most) within the first 0.55 us and stops
+* there, whatever the corner's capacitance, so every
 * block powers up from zero with the rail, as from a fast onset, and no node
 * starts out of step with it (an .ic on VRECT alone stopped the 3.3 V case
 * at its first time step, design notes 4.6)
 .param vstart = {min(vrect, 2.9)}
 .param ipre   = {vstart * 0.996e-9 / 0.525e-6}
-IPRE    0 VRECT PWL(0 0 0.05u {ipre} 0.5u {ipre} 0.55u 0)
+VPRE    PRE 0 PWL(0 0 0.05u 1 0.5u 1 0.55u 0)
+BPRE    0 VRECT I = {ipre} * V(PRE) * min(1, max(0, ({vstart} - V(VRECT)) / 0.02))
 
 * reltol=1e-3 halves the CPU time of 1e-4. With the default vntol and
 * abstol, the isolated p-well's diodes (isolbox: rs and n=100 leakage terms
 * carrying femtoamperes) stopped onset at slow and ask at tt and fast with a
 * time step too small. 10 uV and 10 pA, far below any figure printed here,
-* let them converge (design notes, 4.6).
-.option reltol=1e-3 vntol=1e-5 abstol=1e-11
+* let them converge (design notes, 4.6). In a pause at 1.5 V the well's
+* inner diode still needed more than the default ten Newton iterations.
+.option reltol=1e-3 vntol=1e-5 abstol=1e-11 itl4=60
 
 .control
 set num_threads=1
@@ -98,11 +103,11 @@ save v(clk) v(dout) v(rstn) v(caldone) v(vdd12) v(vrect) v(srv) v(tgt) v(la) v(l
 + v(xrf.xrect.tb) v(xrf.xrect.td) v(xrf.xrect.vlg) v(xrf.xrect.vlift) v(xrf.xrect.vlim) v(xrf.xrect.vlr)
 + v(xrf.xrect.xs)
 + v(xdemod.a) v(xdemod.b)
-tran 2n 89u 0 2n uic
-meas tran vrect_reached avg v(vrect) from=14u to=16u
-meas tran vrect_pause_min_v min v(vrect) from=18u to=89u
-meas tran field avg v(srv) from=14u to=16u
-meas tran target avg v(tgt) from=14u to=16u
+tran 2n 95u 0 2n uic
+meas tran vrect_reached avg v(vrect) from=20u to=22u
+meas tran vrect_pause_min_v min v(vrect) from=24u to=95u
+meas tran field avg v(srv) from=20u to=22u
+meas tran target avg v(tgt) from=20u to=22u
 let vind_reached_v = 4.0 * field
 let rail_error_mv = 1000 * abs(vrect_reached - target)
 echo "vrect_reached_v = $&vrect_reached"

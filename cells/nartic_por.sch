@@ -23,6 +23,7 @@ T {leak, default fail} 1440 240 0 0 0.2 0.2 {}
 T {minimum inverters} 1640 240 0 0 0.2 0.2 {}
 T {long pmos against 50 nA: trips at 0.90 V tt, 0.91 V ss, 0.96 V ff} 40 840 0 0 0.2 0.2 {}
 T {NAND3 and inverter on VDD12, hv gates take VRECT-level inputs} 440 840 0 0 0.2 0.2 {}
+T {1.9 pF on FL: release 5 to 10 us after VDD12 arrives, once the dividers have settled from the kick of the tails at start-up (reset fell again 1 to 4 us after its first release)} 140 980 0 0 0.2 0.2 {}
 T {VDD12 comparator: pair and mirror at four times the area of the VRECT one, because its release must stay under the regulated rail in every mismatch sample} 240 540 0 0 0.2 0.2 {}
 T {wire loads} 40 1140 0 0 0.2 0.2 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VRECT}
@@ -192,6 +193,9 @@ C {lab_pin.sym} 20 870 0 0 {name=p129 lab=VDD12}
 C {lab_pin.sym} -20 900 0 0 {name=p130 lab=VSS}
 C {lab_pin.sym} 20 900 0 0 {name=p131 lab=VDD12}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 900 0 0 {name=M28 l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 1000 0 0 {name=C4 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 100 970 0 0 {name=p200 lab=FL}
+C {lab_pin.sym} 100 1030 0 0 {name=p201 lab=VSS}
 C {lab_pin.sym} 220 870 0 0 {name=p132 lab=FL}
 C {lab_pin.sym} 220 930 0 0 {name=p133 lab=VSS}
 C {lab_pin.sym} 180 900 0 0 {name=p134 lab=NB}
