@@ -89,7 +89,9 @@ BPRE    0 VRECT I = {ipre} * V(PRE) * min(1, max(0, ({vstart} - V(VRECT)) / 0.02
 * carrying femtoamperes) stopped onset at slow and ask at tt and fast with a
 * time step too small. 10 uV and 10 pA, far below any figure printed here,
 * let them converge (design notes, 4.6). In a pause at 1.5 V the well's
-* inner diode still needed more than the default ten Newton iterations.
+* diodes still stopped the solver at tt or fast with the 2 ns step, with the
+* default Newton iterations and with trapezoidal integration; 60 iterations
+* and a 1 ns step pass (design notes 4.7).
 .option reltol=1e-3 vntol=1e-5 abstol=1e-11 itl4=60
 
 .control
@@ -103,7 +105,7 @@ save v(clk) v(dout) v(rstn) v(caldone) v(vdd12) v(vrect) v(srv) v(tgt) v(la) v(l
 + v(xrf.xrect.tb) v(xrf.xrect.td) v(xrf.xrect.vlg) v(xrf.xrect.vlift) v(xrf.xrect.vlim) v(xrf.xrect.vlr)
 + v(xrf.xrect.xs)
 + v(xdemod.a) v(xdemod.b)
-tran 2n 95u 0 2n uic
+tran 1n 95u 0 1n uic
 meas tran vrect_reached avg v(vrect) from=20u to=22u
 meas tran vrect_pause_min_v min v(vrect) from=24u to=95u
 meas tran field avg v(srv) from=20u to=22u

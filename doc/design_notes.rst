@@ -259,6 +259,37 @@ crept up between pauses and the rail at 0.4 V sank from 2.69 to 2.62 V over
 three pauses. It was not kept. A smaller ratchet threshold, so that the
 amplifier idles with less current, is the next step.
 
+1.27 Knee over mismatch
+----------------------
+knee.sp sweeps LA upward in DC with LB at 0 and the rail tied to LA, from a
+released hold, and reads the levels at which the shunt draws 1 mA and 23 mA.
+With no DC path the bootstrap gates and the isolated p-wells failed gmin and
+source stepping, so the bench puts 10 Tohm from every node to ground
+(rshunt), which did not move the knee by more than the 2 mV step. Over 20
+mismatch samples the 23 mA level reached at most 2.826 V at tt, 2.868 V at
+slow and 2.826 V at fast, with a sigma near 21 mV (signoff sim knee, 60
+runs). On a stiff carrier at tt the peak detector reads 0.22 V below the
+crest against 0.07 V below a DC level, so on the carrier the shunt reaches
+23 mA about 0.18 V above the DC figure (benches/dev/knee_crest.sp), about
+3.05 V at the worst sample, still below 3.3 V.
+
+1.28 Drawn core
+---------------
+layout/nartic_rect.tcl draws the core with the kit's Magic generators in six
+rows, each with a channel of Metal3 tracks above it, and side B of the bridge
+mirrors side A. The bootstrap capacitors are 3 x 3 arrays of 30 um units side
+by side in one orientation. The upper switches sit in two isolated p-wells,
+because PWA and PWB are separate nets switched in antiphase. The kit's
+KLayout deck finds no error (signoff run signoff/nartic_rect.toml). LVS does
+not pass: signoff reports the schematic's estimated wire loads as ideal
+elements, and with those taken out of a copy of the netlist it refuses the
+two isolbox instances as no device of the kit. With both kinds removed from
+a copy, Magic and netgen match the other 97 devices and the 7 ports. Magic
+cannot extract an isolbox either. Two places carry less metal than 23 mA
+needs at an assumed 1 mA per um (the MN1 and MN2 source risers, 9.6 um, and
+risers on Metal4 alone in the bridge channel), since the kit's current
+density table was not read here.
+
 2 Regulator, bias and reset
 ===========================
 
@@ -327,6 +358,21 @@ VDD12 from 1.12 to 1.28 V over mismatch, and two of twenty samples released
 reset above the regulated rail. The plain pair with a 4u/16u mirror keeps
 VDD12 within 1.180 to 1.208 V; the first Miller capacitor grew to 5.1 pF to
 hold the crossover and the second to 0.79 pF to damp the 20 uA ring.
+
+2.8 Reset fell again after its first release
+--------------------------------------------
+When the rail came up within a microsecond (ask at 3.3 V, slow), RSTN rose
+at 3 us, fell at 4.4 us and rose again at 7.3 us, so calibration ended at
+21 us, after the first pause. The comparators' tails pull the divider
+nodes RH and TD up as PB starts, and RH settles from 0.49 V to 0.30 V with a
+time constant near 2 us, while TD settles faster, so the VDD12 comparator
+released and then tripped again. The same double release showed at tt and
+fast in benches/dev/por_start_dev.sp, which gives the bias and the reset the
+rail of the ask bench. A 1.9 pF
+capacitor on FL, charged by its long PMOS, now holds the release for 5 to
+10 us after VDD12 arrives, and the same deck gave one clean release at 10.4,
+7.3 and 5.5 us at slow, tt and fast, against a last release at 7.3, 5.4 and
+3.2 us before.
 
 3 Demodulator and clock
 =======================
@@ -402,6 +448,23 @@ its 2.2 Mohm X-Y link in both modes, its second stage is a PMOS pair with a
 shared tail, the trim units are equal fingers, and CAL differs only in the
 hysteresis current, split 4 to X and 5 to Y for the half-LSB shift.
 
+3.12 Open: the dip recovered inside a pause at fast
+--------------------------------------------------
+At ff and 105 C the limiter's held drive falls by about 1.5% over a pause,
+against 0.1% at tt, and the shunt lets go of current. The rail stops
+sagging after about 60 mV and climbs back within the pause, the bridge
+replica rises above its value before the pause, and E regains 60 to 70% of
+its dip. A then returns above B before the pause ends, by up to 47 mV at
+0.4 V and 80 mV at 4.0 V (benches/dev/pause_env_dev.sp: nartic_rf, bias and
+nartic_denv, two pauses, 30 uA), which is the 8 faults of frame and ask at
+fast. With the shunt gate held by an ideal sample-and-hold, A - B stayed at
+-28 mV inside the pause. A linear screen of the envelope network on the
+simulated E and replica waveforms (replica weight 0 to 0.3, replica into
+AE, 10 to 40 pF across R1, tau2 up to four times) found no setting that
+holds the dip at fast and still gives 40 mV on both edges at tt, because
+every input of the demodulator recovers. The drive must be held in the
+limiter (note 1.26).
+
 4 Benches
 =========
 
@@ -469,3 +532,32 @@ reltol 1e-4 with the same vntol and abstol. The ask case at 3.3 V also stopped a
 because an .ic put 2.9 V on VRECT with every other node at zero; a bench
 current now charges the storage capacitor within 0.55 us, so every block
 powers up with the rail.
+
+4.7 ask servo wound up during the precharge
+-------------------------------------------
+At fast the 1.5 V case settled 172 mV low. The precharge current overshot to
+1.70 V on the fast corner's smaller storage capacitor, the integrator wound
+up while the rail rose, and the servo then had to climb back through the
+fields where the bridge carries nothing. The precharge now stops at its
+target, the servo starts when it ends, and its integral and proportional
+gains were raised about three and two times. The case then reached 1.5002 V
+at fast. The pauses start 6 us later, at 24 us, because with the reset
+release of note 2.8 calibration ends up to 22.4 us into the run (slow, 3.3 V).
+In a pause at 1.5 V the isolated well's diodes then stopped the solver with
+a time step too small: at fast with 60 Newton iterations a step (itl4), at
+fast also with reltol 5e-4, and at tt with trapezoidal integration. The
+well floats there between its two switches and follows LA through CPA to
+about 50 mV above VRECT. With itl4 = 60 and a 1 ns maximum step the 1.5 V
+case ran through at tt and fast (0 faults, rail within 0.6 mV), and so
+did 10 Gohm from every node to ground (rshunt), which was not kept.
+
+4.8 Load modulation at the reader
+---------------------------------
+modulation.sp toggles TXD at 423.75 kHz at 0.2 and 4.0 V with 22 uA on
+VRECT. CLK keeps one edge a carrier cycle at every corner. The reader coil's
+current changes by 0.78% at 0.2 V and by less than 0.002% at 4.0 V (signoff
+sim modulation, tt), because the limiter takes up the switch's load in a
+strong field: the antenna peak moves only from 2.96 to 2.90 V (fast). Whether
+a reader can sense the tag at the strongest field is open. At slow the
+weakest field held the rail at 1.06 to 1.17 V under 22 uA, below the 1.5 V
+bottom of the rail's range.

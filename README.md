@@ -160,6 +160,9 @@ runs with the kit's corner libraries placed before it, as in a run.sp that
 | demod_dev.sp, dcmp_dev.sp | the demodulator's idle currents and one pause with stand-ins; the comparator's thresholds in both modes and the trim span |
 | clkx_dev.sp | clock edges per carrier cycle from the clock extractor |
 | ldo_start_dev.sp, ldo_step_dev.sp | one start of the regulator with its internal nodes, and load steps on it settled |
+| pause_env_dev.sp | nartic_rf, bias and the envelope network through two pauses with the real limiter, for the split of A into envelope and replica |
+| por_start_dev.sp | one reset release on a rail that rises within a microsecond, with the comparators' divider nodes |
+| knee_crest.sp | the limiter's knee on a stiff carrier crest, beside the DC figure of the knee bench |
 | logic_dev.sp | the calibration logic in d_cosim against a comparator stand-in |
 
 ## 4 Layout of the repository
