@@ -13,7 +13,7 @@ RTL      := rtl/nartic_cal_cosim.sv rtl/nartic_cal.sv
 VLNGGEN  := /usr/local/share/ngspice/scripts/vlnggen
 PYTHON   ?= python3
 
-.PHONY: all deps netlist rtl layout test signoff clean
+.PHONY: all deps netlist rtl layout test signoff weakest crossings clean
 
 all: netlist rtl layout
 
@@ -69,6 +69,52 @@ test: deps
 
 signoff: all deps
 	signoff run signoff/nartic.toml
+
+# -----------------------------------------------------------------------------
+# Runs outside CI
+# -----------------------------------------------------------------------------
+# Each corner is a target of its own, so make -j3 runs them side by side, and
+# each signoff sim keeps to one ngspice run. signoff sim also exits 1 on a
+# missed row, so figures.py decides instead: it fails on a crash or a missing
+# figure and prints the rows without failing on them.
+FRAME_FIGURES := frame.ready_us frame.faults frame.vdd12_peak_v frame.vrect_settled_v \
+                 frame.dip_min_mv frame.drive_change_pct
+
+weakest: $(addprefix weakest-,tt slow fast)
+
+weakest-%: netlist rtl
+	@mkdir -p build/weakest
+	signoff sim signoff/nartic.toml frame -j 1 --corner $* --at vind=0.2 \
+	    --out build/weakest/$* > build/weakest/$*.log 2>&1 || true
+	$(PYTHON) measure/figures.py build/weakest/$*.log $(FRAME_FIGURES)
+
+# The crossing corners are in benches/crossings.toml, which includes the
+# sign-off configuration. The corner sets vrect, but rect_eff and ldo_loop
+# have rows at their own rails, so ff_hot_1v5 moves those two to 1.5 V. The
+# mismatch benches run 3 samples in place of 20.
+CROSSINGS          := ss_hot ff_cold ff_hot_1v5
+CROSSING_BENCHES   := bias_start ldo_reg por_trip knee offset
+RAIL_BENCHES       := rect_eff ldo_loop
+CROSSING_FIGURES   := bias_start.start_us bias_start.startup_na ldo_reg.vout_min_v ldo_reg.vout_max_v \
+                      ldo_reg.vout_peak_v ldo_reg.start_us ldo_reg.ldo_iq_ua por_trip.fall_v knee.clamp_v \
+                      offset.offset_cal_mv offset.offset_raw_mv offset.dout_edges_hold
+RAIL_FIGURES       := rect_eff.efficiency_pct rect_eff.stress_v ldo_loop.phase_margin_deg
+MODULATION_FIGURES := modulation.clk_missing modulation.clk_extra modulation.depth_pct
+RAIL_ff_hot_1v5    := --at vrect=1.5
+
+crossings: $(addprefix crossings-,$(CROSSINGS))
+
+crossings-%: netlist rtl
+	@mkdir -p build/crossings
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) -j 1 --corner $* --samples 3 \
+	    --out build/crossings/$* > build/crossings/$*.log 2>&1 || true
+	signoff sim benches/crossings.toml $(RAIL_BENCHES) -j 1 --corner $* $(RAIL_$*) \
+	    --out build/crossings/$*_rail > build/crossings/$*_rail.log 2>&1 || true
+	signoff sim benches/crossings.toml modulation -j 1 --corner $* --at vind=0.2 \
+	    --out build/crossings/$*_modulation > build/crossings/$*_modulation.log 2>&1 || true
+	$(PYTHON) measure/figures.py build/crossings/$*.log $(CROSSING_FIGURES)
+	$(PYTHON) measure/figures.py build/crossings/$*_rail.log $(RAIL_FIGURES)
+	$(PYTHON) measure/figures.py build/crossings/$*_modulation.log $(MODULATION_FIGURES)
 
 clean:
 	rm -rf build

@@ -469,3 +469,119 @@ reltol 1e-4 with the same vntol and abstol. The ask case at 3.3 V also stopped a
 because an .ic put 2.9 V on VRECT with every other node at zero; a bench
 current now charges the storage capacitor within 0.55 us, so every block
 powers up with the rail.
+
+5 Weakest field and crossings
+=============================
+
+Two make targets stay outside CI. ``make -j3 weakest`` runs frame at the
+weakest field and ``make -j3 crossings`` runs each block's shortest bench at
+the crossings of the ranges. Each target fails when a run crashes or leaves
+a figure unprinted (measure/figures.py), and prints a missed row without
+failing on it. Every figure below comes from ngspice on the schematics and
+was run once.
+
+5.1 Frame at the weakest field
+------------------------------
+frame ran at vind = 0.2 V with its own 60 kohm load on VDD12 (20 uA at
+1.2 V), by ``signoff sim signoff/nartic.toml frame -j 1 --corner C --at
+vind=0.2 --out build/weakest/C``, the recipe of ``make weakest``, the three
+corners side by side. The following table gives the figures against the
+frame rows, whose limits are set at 0.4 V.
+
+=================== ============ ========== ========== ===========
+Figure              Row limit    tt         slow       fast
+=================== ============ ========== ========== ===========
+vrect_settled_v                  2.688 V    1.217 V    1.888 V
+ready_us            <= 50 us     24.5       111        21.9
+faults              0            0          9          0
+vdd12_peak_v        <= 1.32 V    1.259      1.242      1.240
+dip_min_mv          >= 40 mV     60.3       94.3       129.5
+drive_change_pct    <= 3 %       3.38       801        0
+limiter_on                       1          1          0
+CPU-seconds                      2,250      3,340      1,890
+=================== ============ ========== ========== ===========
+
+At slow the front end does not come up at the weakest field. The rail
+settles at 1.217 V, below the 1.5 V bottom of the VRECT range, reset and
+calibration are not released by the end of the record (ready_us is the
+record's end), and the count holds one reset fault and 8 missing DOUT edges.
+The limiter's drive is still counted as on before the first pause and moves
+by 801% inside it. At tt every row is met except frame_shunt_hold (3.38%
+against 3%, 3.23% at 0.4 V). At fast the limiter is off at this field and
+every row is met.
+
+5.2 Crossings
+-------------
+benches/crossings.toml includes signoff/nartic.toml and adds three corners,
+which signoff accepts from an including file (``signoff validate``). The
+passives run opposite to the transistors and the HBT follows the
+transistors. The following table gives the corners.
+
+============ ======= ===== ======= ===== ===== ===== =======
+Corner       Process vdd   Temp    res   cap   hbt   vrect
+============ ======= ===== ======= ===== ===== ===== =======
+ss_hot       ss      1.14  105 C   bcs   bcs   wcs   1.5 V
+ff_cold      ff      1.26  -40 C   wcs   wcs   bcs   3.3 V
+ff_hot_1v5   ff      1.26  105 C   wcs   wcs   bcs   1.5 V
+============ ======= ===== ======= ===== ===== ===== =======
+
+Each corner runs three commands: ``signoff sim benches/crossings.toml
+bias_start ldo_reg por_trip knee offset -j 1 --corner C --samples 3``, then
+``rect_eff ldo_loop`` at the rails of their rows (``--at vrect=1.5`` at
+ff_hot_1v5), then ``modulation --at vind=0.2``. ``--samples 3`` gives knee
+and offset 3 mismatch samples in place of 20, and gives bias_start, ldo_reg
+and por_trip 3 samples beside their nominal run. At ss_hot and ff_cold the
+first form of the target ran rect_eff and ldo_loop in the first command,
+with 3 samples as well. At ff_hot_1v5 that form stopped before any run,
+since ldo_reg has no vrect parameter, which led to the present form. The
+following table gives the nominal figures against their rows.
+
+========================== ============ ========== ========== ============
+Figure                     Row limit    ss_hot     ff_cold    ff_hot_1v5
+========================== ============ ========== ========== ============
+bias_start.start_us        <= 5 us      0.648      1.221      0.857
+bias_start.startup_na      <= 5 nA      0.0011     0.00002    0.0066
+ldo_loop.phase_margin_deg  >= 45 deg    86.98      89.28      88.85
+ldo_reg.vout_min_v         >= 1.14 V    1.194      1.196      1.195
+ldo_reg.vout_max_v         <= 1.26 V    1.198      1.201      1.200
+ldo_reg.vout_peak_v        <= 1.32 V    1.313      1.276      1.300
+ldo_reg.start_us           <= 10 us     3.17       5.48       7.38
+ldo_reg.ldo_iq_ua          <= 4 uA      3.66       2.48       2.85
+por_trip.fall_v            >= 1.10 V    1.228      1.216      1.225
+knee.clamp_v, 3 samples    <= 3.3 V     2.808      2.776      2.787
+rect_eff.efficiency_pct    >= 50 %      58.3       70.6       67.1
+rect_eff.stress_v          <= 3.3 V     2.278      2.201      1.771
+offset.offset_cal_mv, 3    <= 3 mV      1.03       0.67       1.13
+offset.offset_raw_mv, 3    <= 15 mV     1.70       1.77       1.64
+offset.dout_edges_hold, 3  0            0          0          0
+modulation.clk_missing     0            0          0          0
+modulation.clk_extra       0            0          0          0
+modulation.depth_pct                    0.17       0.21       0.23
+========================== ============ ========== ========== ============
+
+ldo_loop is the worst of its rails (1.5 and 3.3 V at ss_hot and ff_cold,
+1.5 V at ff_hot_1v5) and of its three loads. rect_eff ran at 2.0 V, and at
+1.5 V at ff_hot_1v5. Every nominal figure meets its row, and ss_hot misses
+only the stretch goal of 65% (58.3%). modulation held VRECT at 1.74 V at
+ss_hot and at only 1.21 and 1.22 V at ff_cold and ff_hot_1v5, below the
+VRECT range, with no CLK edge missing.
+
+Four results of the mismatch samples fail. The first and the last left
+figures unprinted and made their targets exit non-zero, and the other two
+are misses outside the rows, which judge the nominal run alone:
+
+* por_trip at ff_cold and at ff_hot_1v5: in sample 2, RSTN with 20 uA never
+  falls on the slow falling rail, so fall_v is not printed and reset is
+  never asserted.
+* por_trip at ss_hot: one sample asserts reset at 0.905 V against the
+  1.10 V of reset_falling_rail.
+* ldo_reg at ff_cold: one sample takes 11.39 us from BOK to VDD12 valid
+  against the 10 us of vdd12_start_time.
+* rect_eff at ss_hot (first form): 2 of 3 samples stopped with a time step too
+  small on node LA at 2.5 ps. At ff_cold its samples gave -745% to -5.7%,
+  so the field search does not hold under mismatch, and rect_eff now runs
+  without samples.
+
+The crossing runs took about 620 CPU-seconds at ss_hot, 1,070 at ff_cold
+and 470 at ff_hot_1v5 in its present form, about 20 minutes in all on two
+and then three cores.
