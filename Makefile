@@ -50,6 +50,8 @@ build/rtl/nartic_cal_cosim.so: $(RTL)
 # Drawn rectifier core
 # -----------------------------------------------------------------------------
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
 
 layout: build/layout/nartic_rect.gds
 

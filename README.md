@@ -98,6 +98,16 @@ Two commands do all set-up and work on a fresh machine of this kind:
 
 `bash .ci/run` does both, as CI does, and prints `signoff/pending`.
 
+Two more targets run outside CI, with their results in the design notes
+(Section 5). Each fails on a crash or a missing figure and prints the rows it
+misses without failing.
+
+| Command | Does |
+|---|---|
+| `make -j3 weakest` | frame at 0.2 V with 20 uA at tt, slow and fast |
+| `make -j3 crossings` | the short benches at ss_hot, ff_cold and ff_hot_1v5 (`benches/crossings.toml`) |
+| `make layout` | draws the rectifier core (`layout/nartic_rect.tcl`) into `build/layout/nartic_rect.gds`; `make all` includes it |
+
 The tools are those of the machine: ngspice 45 with OSDI and XSPICE
 (`d_cosim`), xschem, Verilator with ngspice's `vlnggen` script, the IHP SG13G2
 kit under `$PDK_ROOT`, and Python 3 with numpy, scipy and pytest
