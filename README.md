@@ -30,13 +30,12 @@ trims the demodulator's comparator before any data leaves the chip.
 ## 1 Results
 
 The table below gives each row of the specification with the worst figure at
-each corner from one whole sign-off run (`signoff run signoff/nartic.toml`,
-CI in a clean clone of commit e24f5d9). onset stopped at slow with 20 uA in
-that run; its figures come from a `signoff sim` run of the current deck at
-the three corners (commit e16cf66). Every figure comes from ngspice on the
-xschem schematics with estimated wire loads, since no block is drawn yet; no
-figure comes from a model. A row that is not met is listed in
-`signoff/pending` with its reason.
+each corner from one whole sign-off run (`bash .ci/run` in a clean clone of
+commit 3ed0376 with an empty HOME). Every figure comes from ngspice on the
+xschem schematics with estimated wire loads; the rectifier core is drawn
+(`layout/nartic_rect.tcl`, DRC-clean) but not yet extracted, and no figure
+comes from a model. A row that is not met is listed in `signoff/pending`
+with its reason.
 
 | Row | Limit | tt | slow | fast | Bench | State |
 |---|---|---|---|---|---|---|
@@ -49,13 +48,13 @@ figure comes from a model. A row that is not met is listed in
 | regulator_phase_margin | >= 45 deg | 88.5 deg | 88.6 deg | 88.2 deg | ldo_loop, worst of 1.5 and 3.3 V and 0, 1, 20 uA | met |
 | bias_startup_time | <= 5 us | 0.81 us | 0.92 us | 0.79 us | bias_start | met |
 | bias_startup_idle | <= 5 nA | 0.00002 nA | 0.00001 nA | 0.008 nA | bias_start | met |
-| quiescent_current | <= 12 uA | 7.69 uA | | | quiescent (1.86 uA more from the antenna pins) | met |
+| quiescent_current | <= 12 uA | 6.92 uA | | | quiescent | met |
 | comparator_offset | <= 3 mV, 20 samples | 0.91 mV | 0.81 mV | 1.11 mV | offset | met |
 | comparator_offset_untrimmed (stretch) | <= 15 mV | 4.12 mV | 4.34 mV | 4.44 mV | offset | met |
-| ready_time | <= 50 us | 21.5 us | 25.6 us | 18.4 us | frame at 0.4 V | met |
+| ready_time | <= 50 us | 23.1 us | 28.3 us | 20.0 us | frame at 0.4 V | met |
 | function_typical | 0 faults | 0 | | | frame at 0.4 V | met |
 | function | 0 faults | 0 | 0 | 8 | frame at 0.4 V | missed at fast |
-| ask_decode | 0 errors | 0 | 4 | 8 | ask at 1.5 and 3.3 V | met at tt, missed at slow and fast |
+| ask_decode | 0 errors | 0 | 2 | 8 | ask at 1.5 and 3.3 V | met at tt and at 1.5 V; missed at 3.3 V at slow and fast |
 | model_efficiency_agreement | <= 3 pp | | | | model_eff | model not built |
 | model_inventory_frame (stretch) | 0 errors | | | | model_frame | model not built |
 | logic_bench, logic_reset, logic slack and routing | | | | | logic benches and flow | not built |
@@ -75,17 +74,19 @@ The project's own rows come from the design review.
 | vdd12_peak_start | <= 1.32 V | 1.292 V | 1.281 V | 1.306 V | ldo_reg start-up ramps | met |
 | vdd12_start_time | <= 10 us | 3.9 us | 5.9 us | 3.2 us | ldo_reg, BOK to VDD12 valid | met |
 | regulator_supply_current | <= 4 uA | 2.96 uA | 2.51 uA | 3.57 uA | ldo_reg | met |
-| vdd12_peak_brownout | <= 1.32 V | 1.268 V | 1.245 V | 1.316 V | brownout, 0.8 V for 5 us | met |
+| vdd12_peak_brownout | <= 1.32 V | 1.267 V | 1.245 V | 1.313 V | brownout, 0.8 V for 5 us | met |
 | reset_falling_rail | >= 1.10 V | 1.222 V | 1.216 V | 1.228 V | por_trip | met |
-| reset_release_margin | >= 0 mV, 20 samples | 29.2 mV | | | release_margin | met; runs at tt only |
+| reset_release_margin | >= 0 mV, 20 samples | 29.1 mV | 25.7 mV | 30.5 mV | release_margin | met |
+| limiter_knee | <= 3.3 V, 20 samples | 2.826 V | 2.868 V | 2.826 V | knee, DC antenna level at 23 mA | met |
+| modulation_clk_missing, _extra | 0 | 0 | 0 | 0 | modulation at 0.2 and 4.0 V | met |
 | offset_hold_edges | 0, 20 samples | 0 | 0 | 0 | offset | met |
 | frame_pause_dip | >= 40 mV | 76.5 mV | 137.8 mV | 95.2 mV | frame at 0.4 V, both edges | met |
-| frame_shunt_hold | <= 3 % | 3.2 % | 2.2 % | 31.8 % | frame at 0.4 V | missed at tt and fast |
-| ask_pause_dip | >= 40 mV | 44.8 mV | -2.8 mV | 21.8 mV | ask, both edges | missed at slow and fast |
-| ask_shunt_hold | <= 3 % | 6.8 % | 1349 % | 44.7 % | ask | missed |
-| ask_rail_settled | <= 30 mV | 3.4 mV | 16.7 mV | 172 mV | ask at 1.5 V | missed at fast |
-| ask_reset_held | 0 | 0 | 0 | 1 | ask | missed at fast |
-| core_stress_steady_limiting | <= 3.3 V | 2.99 V | 3.00 V | 3.09 V | ask at 3.3 V | met |
+| frame_shunt_hold | <= 3 % | 3.17 % | 2.18 % | 31.8 % | frame at 0.4 V | missed at tt and fast |
+| ask_pause_dip | >= 40 mV | 42.0 mV | -5.0 mV | 114.2 mV | ask, both edges | missed at slow (3.3 V) |
+| ask_shunt_hold | <= 3 % | 5.8 % | 854 % | 39.7 % | ask | missed |
+| ask_rail_settled | <= 30 mV | 0.55 mV | 3.06 mV | 0.22 mV | ask at 1.5 V | met |
+| ask_reset_held | 0 | 0 | 0 | 0 | ask | met |
+| core_stress_steady_limiting | <= 3.3 V | 2.94 V | 2.97 V | 2.99 V | ask at 3.3 V | met |
 
 ## 2 Set-up and use
 
@@ -123,38 +124,41 @@ While designing, one bench runs at one corner with
 
 Each bench is a plain ngspice deck in `benches/`, listed in
 `signoff/nartic.toml` with the longest runs first. The following table gives
-each bench's runs and CPU time in one whole sign-off run (CI in a clean
-clone of e24f5d9, eight runs at a time on 8 cores, so the wall time of
-each run is close to its CPU time), beside the budget of the plan.
+each bench's runs and the sum of their wall times in one whole sign-off run
+(`bash .ci/run` in a clean clone of 3ed0376, eight runs at a time on 8
+cores), beside the budget of the plan. For its first 25 minutes that run
+shared the machine with four other simulations, so these times overstate
+the CPU time, most of all for ask, rect_clamp, offset and quiescent, which
+ran then.
 
-| Bench | Runs | CPU-seconds, all runs | Budget of the plan |
+| Bench | Runs | Seconds, all runs | Budget of the plan |
 |---|---|---|---|
-| frame | 3 | 8,414 | 3,000 |
-| ask | 6 | 6,509 | 3,000 |
-| rect_clamp | 15 | 3,675 | 1,500 |
-| offset | 60 | 1,092 | 1,500 |
-| onset | 6 | 1,657 | 600 |
-| modulation | 6 | 757 in `signoff sim` runs, one a corner (not in that run) | in "the rest", 800 |
-| quiescent | 1 | 494 | 200 |
-| rect_step | 3 | 634 | in "the rest", 800 |
-| rect_eff | 3 | 466 | 400 |
-| brownout | 3 | 50 | in "the rest", 800 |
-| release_margin | 20 | 54 | in "the rest", 800 |
-| ldo_reg | 3 | 71 | in "the rest", 800 |
-| por_trip | 3 | 45 | in "the rest", 800 |
-| bias_start | 3 | 3 | in "the rest", 800 |
-| ldo_loop | 6 | 9 | in "the rest", 800 |
-| total | | 23,176 | 12,000 with model and logic |
+| frame | 3 | 10,011 | 3,000 |
+| ask | 6 | 9,199 | 3,000 |
+| rect_clamp | 15 | 4,642 | 1,500 |
+| offset | 60 | 1,842 | 1,500 |
+| onset | 6 | 1,744 | 600 |
+| quiescent | 1 | 891 | 200 |
+| rect_eff | 3 | 853 | 400 |
+| modulation | 6 | 730 | in "the rest", 800 |
+| rect_step | 3 | 694 | in "the rest", 800 |
+| release_margin | 60 | 199 | in "the rest", 800 |
+| ldo_reg | 3 | 130 | in "the rest", 800 |
+| knee | 60 | 85 | in "the rest", 800 |
+| brownout | 3 | 59 | in "the rest", 800 |
+| por_trip | 3 | 50 | in "the rest", 800 |
+| ldo_loop | 6 | 16 | in "the rest", 800 |
+| bias_start | 3 | 6 | in "the rest", 800 |
+| total | | 31,152 | 12,000 with model and logic |
 
-The onset row is from the `signoff sim` run of the current deck (reltol 1e-4,
-commit e16cf66), since the whole run stopped one of its runs at 1e-3. The
-whole run took 77 minutes on 8 cores; frame at slow alone took 71 minutes.
-
-The plan's budget is 12,000 CPU-seconds and 30 minutes on 8 cores for a whole
-run; this run is over it, and the miss is listed in `signoff/pending`
-(ci_cpu_budget). A whole-chip transient needs about 2,600 time points a
-simulated microsecond, about 190 a carrier cycle, and a run of frame without
-its regulator took 24% less CPU time for the same points (30 us, tt).
+The whole run took 87 minutes on 8 cores; frame at slow alone took 77
+minutes. The plan's budget is 12,000 CPU-seconds and 30 minutes on 8 cores
+for a whole run; this run is far over it, and the miss is listed in
+`signoff/pending` (ci_cpu_budget). A whole-chip transient needs about 2,000
+accepted time points a simulated microsecond, each with about three Newton
+iterations, and nine tenths of the time goes to loading the device models.
+Trapezoidal integration took 20% less time than gear in a 4 us trial of ask,
+and neither the truncation tolerance nor the maximum step changed the count.
 
 The decks in `benches/dev/` were used only while designing and are not part
 of sign-off. Each includes the fixtures as a bench in `benches/` does and
