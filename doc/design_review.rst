@@ -148,17 +148,17 @@ landing.
      - A slow-corner design that needs 0.3 V of field is dead from 0.2 to 0.3 V, yet every row passes
      - frame at 0.2 V with 20 uA at every corner
      - frame at 0.2 V
-     - still open (listed as weakest_field): the run takes about an hour of CPU a corner and is not in CI. rect_eff needed 0.31 V (slow) and 0.29 V (fast) of field for 2.0 V at 20 uA, which suggests that the detuned corners fall short at 0.2 V; that was not run
+     - not met (listed as weakest_field): make weakest ran frame at 0.2 V with 20 uA once at each corner; at slow the rail stays at 1.217 V and reset is never released (9 faults), tt misses only the shunt hold (3.38%), fast meets every row (design notes 5.1)
    * - 5
      - TXD is never driven, and load modulation can stop CLK at the weakest field
      - specify the load and require CLK during modulation; a run that toggles TXD
      - a modulation run at 0.2 and 4.0 V
-     - still open (listed as modulation): the switch and its 1 kohm load are built, no bench drives TXD yet
+     - met: modulation.sp toggles TXD at 423.75 kHz at 0.2 and 4.0 V with 22 uA on VRECT, and no CLK edge is missing or extra at any corner (whole run of 3ed0376); the depth at the reader is under 0.002% at 4.0 V (design notes 4.8)
    * - 6
      - The reset release threshold lies inside the LDO's allowed range, so a part with opposite offsets never releases reset
      - joint budget for the LDO and POR offsets; VDD12 release threshold kept at 1.14 V or above
      - release_margin, 20 mismatch samples a corner (project row reset_release_margin); por_trip
-     - fixed: release_margin at least 29.2 mV over 20 samples at tt with the present regulator; the slow and fast corners are not run (listed under knee_mismatch)
+     - met: release_margin at least 29.1, 25.7 and 30.5 mV over 20 samples at tt, slow and fast (whole run of 3ed0376)
 
 3 Review of the first circuit
 =============================
@@ -195,13 +195,13 @@ landing. Results come from the schematic and name the run that gave them.
      - serious
      - block benches where a row does not name the whole chip (onset without the control half, ask without the regulator), settled starts, fast offset ramps, one-transient efficiency search, longest benches listed first
      - the CPU table of README.md, from one whole run
-     - not met: the README gives the CPU time of each bench from one whole run; frame and ask alone take about 13,000 CPU-seconds, and the total is listed as ci_cpu_budget
+     - not met: the README gives each bench's run time from one whole run of 3ed0376, 87 minutes and about 31,000 seconds, with frame and ask at about 19,000; listed as ci_cpu_budget
    * - 3.4
      - ask never reached 1.5 V: at tt the weakest field held 3.22 V; at slow and fast the rail ended at 1.29 to 1.32 V
      - serious
      - a PI servo free from no field up to the strongest, with a continuous integrator current, settling while calibration runs; the bench prints the rail reached and its lowest value in a pause
      - ask at 1.5 and 3.3 V, every corner (ask_rail_settled, ask_reset_held)
-     - met at tt (rail 1.5034 V, 0 edge errors) and slow (1.5167 V); at fast the servo left the rail at 1.328 V and reset fell once in a pause (ask_rail_settled and ask_reset_held, listed); signoff sim ask at each corner
+     - met at every corner in the whole run of 3ed0376: the rail within 0.55, 3.06 and 0.22 mV of 1.5 V at tt, slow and fast, and reset held through the pauses; ask at 1.5 V decodes every pause at every corner, and at 3.3 V misses 2 at slow and 8 at fast (ask_decode, listed)
    * - 3.5
      - Regulator too slow to start: ready_time 51.1 us at slow, VDD12 needing 23 to 30 us
      - serious
