@@ -9,13 +9,18 @@ file mkdir $root/build/layout
 cellname rename (UNNAMED) nartic_rect
 load nartic_rect
 
-# Nets come from the schematic's netlist (make netlist)
+# Nets and sizes come from the schematic's netlist (make netlist)
 set netlist [open $root/build/cells/nartic_rect.spice]
 foreach line [split [read $netlist] \n] {
     if {[regexp {^X(\S+)\s+(.*)$} $line -> name rest]} {
         set words [regexp -all -inline {\S+} $rest]
         set nodes [lrange $words 0 [expr {[lsearch -regexp $words {=}] - 2}]]
         set nets(X$name) $nodes
+        foreach word $words {
+            if {[regexp {^(w|l|ng)=([0-9.eE+-]+)(u?)$} $word -> key value micro]} {
+                set param(X$name,$key) [expr {$micro eq "u" ? $value : $value * ($key eq "ng" ? 1 : 1e6)}]
+            }
+        }
     }
 }
 close $netlist
@@ -322,35 +327,28 @@ set next [channel resistors [expr {$next + 106.0}]]
 # -----------------------------------------------------------------------------
 # Limiter, reference and timer devices
 # -----------------------------------------------------------------------------
-# name w l fingers, placed left to right; the n-channel row holds the diode
-# loads of the bridge drive (MDR, MDS) too.
+# placed left to right, at the schematic's sizes; the n-channel row holds the
+# diode loads of the bridge drive (MDR, MDS) too.
 set rows {
     nmos sg13_hv_nmos {
-        XMDR 5 0.6 10   XMDS 5 0.6 10   XMRSA 1 0.45 1  XMRSB 1 0.45 1
-        XMRCA 1 0.45 1  XMRCB 1 0.45 1  XMBA 2 0.45 1   XMBB 2 0.45 1
-        XMFR 1 0.45 1   XMF 1 0.45 1    XMM3 1 2 1      XMM4 1 2 1
-        XMOL 1 1 1      XMM5 10 1 1     XMDG 0.5 2 1    XMDK 1 0.45 1
-        XMKT 1 2 1      XMKTD 1 2 1     XMKM 2 0.45 1   XMNH 8 1 1
-        XMLK 0.5 5 1    XMM5C 10 1 1    XMM5B 1 1 1     XMTD 1 2 1
-        XMT1 5.2 2 1    XMI1N 0.5 2 1   XMI2N 0.5 0.5 1 XMDD 1 2 1
-        XMDRL 4 2 1     XMHY 0.5 2 1    XMR4 1 2 1      XMRL 1 0.5 1
-        XMRI 10 2 1     XMREP 0.5 2 1
+        XMDR  XMDS  XMRSA XMRSB XMRCA XMRCB XMBA  XMBB  XMFR  XMF   XMM3  XMM4
+        XMOL  XMM5  XMDG  XMDK  XMKT  XMKTD XMKM  XMNH  XMLK  XMM5C XMM5B XMTD
+        XMT1  XMI1N XMI2N XMDD  XMDRL XMHY  XMR4  XMRL  XMRI  XMREP
     }
     pmos sg13_hv_pmos {
-        XMPK1 4 0.5 1   XMPK2 4 0.5 1   XMPK3 4 0.5 1   XMPK4 8 0.5 1
-        XMPK5 8 0.5 1   XMPB 2 2 1      XMP1 10 1 2     XMP2 10 1 2
-        XMPD 4 2 1      XMPM 4 2 1      XMKPD 2 0.45 1  XMKPM 4 0.45 1
-        XMPTH 0.5 6 1   XMPX 4 0.45 1   XMPXM 2 0.45 1  XMPRD 4 0.45 1
-        XMPR 8 0.45 1   XMPL 0.5 2 1    XMI1P 0.5 2 1   XMI2P 0.5 0.5 1
-        XMP3 1 1 1      XMP4 1 1 1      XMP5 1 1 1      XMP6 2 1 1
-        XMP7 2 1 1
+        XMPK1 XMPK2 XMPK3 XMPK4 XMPK5 XMPB  XMP1  XMP2  XMPD  XMPM  XMKPD XMKPM
+        XMPTH XMPX  XMPXM XMPRD XMPR  XMPL  XMI1P XMI2P XMP3  XMP4  XMP5  XMP6
+        XMP7
     }
 }
 foreach {row gen list} $rows {
     array unset info
     set x 10.0
     set y [expr {$next + 8.0}]
-    foreach {name w l nf} $list {
+    foreach name $list {
+        set nf $param($name,ng)
+        set l $param($name,l)
+        set w [expr {double($param($name,w)) / $nf}]
         set pitch [expr {$l + 0.38}]
         set half [expr {$nf * $pitch / 2.0 + 1.6}]
         set x [expr {$x + $half}]
