@@ -4,7 +4,7 @@ NARTIC design notes
 
 Each note records a design failure met while the first circuits were brought
 up, its cause and the fix. Figures name the bench and corner that showed them.
-All are schematic simulations.
+All are schematic simulations unless a note names an extracted run.
 
 1 Rectifier and limiter
 =======================
@@ -276,19 +276,45 @@ crest against 0.07 V below a DC level, so on the carrier the shunt reaches
 1.28 Drawn core
 ---------------
 layout/nartic_rect.tcl draws the core with the kit's Magic generators in six
-rows, each with a channel of Metal3 tracks above it, and side B of the bridge
-mirrors side A. The bootstrap capacitors are 3 x 3 arrays of 30 um units side
-by side in one orientation. The upper switches sit in two isolated p-wells,
-because PWA and PWB are separate nets switched in antiphase. The kit's
-KLayout deck finds no error (signoff run signoff/nartic_rect.toml). LVS does
-not pass: signoff reports the schematic's estimated wire loads as ideal
-elements, and with those taken out of a copy of the netlist it refuses the
-two isolbox instances as no device of the kit. With both kinds removed from
-a copy, Magic and netgen match the other 97 devices and the 7 ports. Magic
-cannot extract an isolbox either. Two places carry less metal than 23 mA
-needs at an assumed 1 mA per um (the MN1 and MN2 source risers, 9.6 um, and
-risers on Metal4 alone in the bridge channel), since the kit's current
-density table was not read here.
+rows, each with a channel of Metal3 tracks above it, and takes every device
+size from the schematic's netlist. The isolated p-wells were dropped, with
+their well switches and well capacitors, so the upper switches MN3 and MN4
+and the replicas MNRA and MNRB sit in the substrate inside the closed guard
+ring with their bodies at VSS. The schematic also lost its estimated wire
+loads, because the benches now simulate the extracted core. In the bridge row
+a device of more than 20 fingers is drawn as equal parts side by side (the
+shunt as one 50-finger part on each side), since parts stacked in a column
+would share one set of risers. Side B mirrors side A about x = 180 um, and
+the bootstrap capacitors are 3 x 3 arrays of 30 um units side by side in one
+orientation.
+
+The bridge nets LA, LB, VRECT and VSS carry 23 mA at peak. Their tracks in
+the bridge channel are 24 um of Metal3, their risers are doubled on Metal5 up
+to their own track, and their pins sit on the trunks at that track. At an
+assumed 1 mA per um (the kit's current density table was not read here) the
+MN1 and MN2 risers are still short, because a 16-finger device is only
+13.3 um wide. The following table gives the riser metal of each bridge device
+on Metal4 and Metal5 together.
+
+=============== =========== ============= ================ ============
+Device          Net         Risers        Width            Needed
+=============== =========== ============= ================ ============
+MN3 (MN4)       LA (LB)     24 x 1.2 um   57.6 um          23 um
+MN3 (MN4)       VRECT       20 x 1.2 um   48.0 um          23 um
+MSH, each side  LA, LB      13 x 1.2 um   31.2 um          11.5 um
+MN1 (MN2)       LA (LB)     5 x 1.2 um    12.0 um          23 um
+MN1 (MN2)       VSS         4 x 1.2 um    9.6 um           23 um
+=============== =========== ============= ================ ============
+
+signoff run signoff/nartic_rect.toml found no DRC error, matched 91 devices
+and 7 ports, extracted 7,385 fF of wiring, and caught the planted fault
+open_boot_plate (tests/faults/open_boot_plate.patch, the top plates of CBB
+left unconnected) in lvs. The core takes 266,249 um2 against 280,000. The
+verdict is SIGNOFF OPEN, with nartic_rect:spec:run the only open item.
+signoff/nartic.toml now gives nartic_rect its layout, and signoff sim signoff/nartic.toml rect_eff --corner
+tt --out build/signoff/lay_eff simulated the extracted netlist (its
+cells.spice holds the same nartic_rect as build/extracted/nartic_rect.spice)
+at EFFICIENCY. No other bench or corner was run on the extracted core.
 
 2 Regulator, bias and reset
 ===========================
