@@ -313,8 +313,10 @@ left unconnected) in lvs. The core takes 266,249 um2 against 280,000. The
 verdict is SIGNOFF OPEN, with nartic_rect:spec:run the only open item.
 signoff/nartic.toml now gives nartic_rect its layout, and signoff sim signoff/nartic.toml rect_eff --corner
 tt --out build/signoff/lay_eff simulated the extracted netlist (its
-cells.spice holds the same nartic_rect as build/extracted/nartic_rect.spice)
-at EFFICIENCY. No other bench or corner was run on the extracted core.
+cells.spice holds the same nartic_rect as build/extracted/nartic_rect.spice).
+Its settling loop had reached 27 us after about 17 minutes and was stopped
+there, so no efficiency was read. No other bench or corner was run on the
+extracted core.
 
 2 Regulator, bias and reset
 ===========================
