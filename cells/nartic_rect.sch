@@ -7,15 +7,15 @@ E {}
 T {nartic_rect.sch  bootstrapped NMOS bridge and shunt limiter} 0 -260 0 0 0.4 0.4 {}
 T {bridge} 0 -160 0 0 0.3 0.3 {}
 T {cross-coupled pair, 5 mA peak at 0.15 V with Vgs 2 V} 80 -60 0 0 0.2 0.2 {}
-T {upper switches, 95 uA into 2.9 V from a 3.2 V peak; L 0.6 for less DIBL} 480 -60 0 0 0.2 0.2 {}
+T {upper switches in the substrate, 100 um: wider leaks more back into the pin low than it saves in drop; L 0.6 for less DIBL} 480 -60 0 0 0.2 0.2 {}
 T {bootstrap} 0 240 0 0 0.3 0.3 {}
-T {Cb 12 pF, eleven times the gate of MN3 when on} 80 340 0 0 0.2 0.2 {}
+T {Cb 12 pF, over forty times the gate of MN3, so the lift hardly sags} 80 340 0 0 0.2 0.2 {}
 T {refresh, GA to VLIFT while the other pin is high} 480 340 0 0 0.2 0.2 {}
 T {cascodes hold MRS within 3.3 V when GA is lifted} 480 140 0 0 0.2 0.2 {}
 T {bleed, holds GA at its pin with no field (9 nA leakage at fast)} 880 140 0 0 0.2 0.2 {}
 T {lift reference} 1680 240 0 0 0.3 0.3 {}
 T {60 nA a branch at 2 V; MFR and MF alike, MDR and MDS alike} 1780 340 0 0 0.2 0.2 {}
-T {MDR and MDS: MN3 density at its own L, lift 0.43 V at 2 V} 1780 600 0 0 0.2 0.2 {}
+T {MDR and MDS: 1.2 nA/um at the switch L, lift 0.44 V at 2 V} 1780 600 0 0 0.2 0.2 {}
 T {replica 1:100 beside the switch, source at IBR} 880 -60 0 0 0.2 0.2 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=LA}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=LB}
@@ -34,12 +34,12 @@ C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=LB}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=LA}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=MN3 l=0.6u w=400u ng=80 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=MN3 l=0.6u w=100u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l9 lab=LA}
 C {lab_pin.sym} 480 0 0 0 {name=l10 lab=GA}
 C {lab_pin.sym} 520 30 0 0 {name=l11 lab=VRECT}
 C {lab_pin.sym} 520 0 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 0 {name=MN4 l=0.6u w=400u ng=80 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 0 {name=MN4 l=0.6u w=100u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 0 {name=l13 lab=LB}
 C {lab_pin.sym} 680 0 0 0 {name=l14 lab=GB}
 C {lab_pin.sym} 720 30 0 0 {name=l15 lab=VRECT}
@@ -66,12 +66,12 @@ C {lab_pin.sym} 1300 430 0 0 {name=l36 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1400 400 0 0 {name=CWB model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1400 370 0 0 {name=l37 lab=GB}
 C {lab_pin.sym} 1400 430 0 0 {name=l38 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MNRA l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MNRA l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l99 lab=LA}
 C {lab_pin.sym} 880 0 0 0 {name=l100 lab=GA}
 C {lab_pin.sym} 920 30 0 0 {name=l101 lab=IBR}
 C {lab_pin.sym} 920 0 0 0 {name=l102 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 0 0 0 {name=MNRB l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 0 0 0 {name=MNRB l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -30 0 0 {name=l103 lab=LB}
 C {lab_pin.sym} 1080 0 0 0 {name=l104 lab=GB}
 C {lab_pin.sym} 1120 30 0 0 {name=l105 lab=IBR}

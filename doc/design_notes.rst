@@ -168,7 +168,8 @@ Each p-well is switched to its pin while the pin is below VRECT less a
 threshold, and to VRECT once the boosted gate lifts. Between the two the well
 floated and was pulled by the junction charge of the switch. CPA and CPB
 (5.4 pF, five times the well) tie each well to its pin, so it follows the pin
-where neither switch conducts.
+where neither switch conducts. The isolated wells, their switches and CPA and
+CPB were later removed, and MN3 and MN4 sit in the substrate (note 1.29).
 
 1.19 Lift too small for the isolated switches
 ---------------------------------------------
@@ -178,6 +179,33 @@ The lift of 0.2 to 0.3 V from MD1 (note 1.3) was below the threshold of the
 (rect_eff, tt), and the gates are refreshed through switches to VLIFT, with
 cascodes (MRCA, MRCB) that keep the refresh devices within 3.3 V while the
 gate is lifted.
+
+1.29 Body effect returned with the substrate switches
+-----------------------------------------------------
+The isolated p-wells of note 1.9 were removed, because signoff refuses an
+isolbox in LVS, Magic cannot extract one, and its diodes stopped the solver
+(notes 1.28 and 4.6). With MN3 and MN4 in the substrate and every size kept,
+rect_eff gave 55.4% at tt, 62.6% at slow and 46.4% at fast (signoff sim, 2.0
+V into 20 uA). A sense source on MN3 in a copy of the tt run read 14.2 uA
+into the rail and 4.0 uA back out of it, averaged over the window. The lift
+that CBA holds is the same in both half-cycles. At the top the switch's
+source is VRECT, and its threshold is about 0.42 V higher than at zero
+source voltage (0.94 against 0.52 V for 10 uA in 400 um at tt). While LA is
+low the source is LA, there is no body effect, and the 400 um switch leaks
+back from the rail at 2 V of drain. A larger lift only adds to that leak: a
+VLIFT forced to 0.5 V gave 51.2% and 0.6 V gave 17.8% at tt. A gate drive
+switched near the peak was not tried, since it would move about 0.5 pC of
+gate charge for 0.45 V on the 400 um switch every cycle, which at 13.56 MHz
+costs more power than the 0.45 V of drop saves at 20 uA.
+
+The back leakage scales with the width and the forward drop only with its
+logarithm, so the upper switches are now 100 um at the same lift reference,
+and MNRA and MNRB are 1 um to keep the 1:100 replica for the demodulator.
+Copies of the fast run with the widths changed gave 43.4, 49.0, 48.9, 48.5
+and 46.4% for 50, 100, 150, 200 and 400 um, and 100 um with MDR and MDS at a
+quarter of their width (a lift 0.06 V higher) gave 47.6%. At tt 100 um gave
+57.4%, with 1.0 uA back per side. The fast corner is still below 50%, and
+the 65% goal at tt is not met.
 
 1.20 Boosted gate floated with no field
 ---------------------------------------
@@ -278,8 +306,10 @@ crest against 0.07 V below a DC level, so on the carrier the shunt reaches
 layout/nartic_rect.tcl draws the core with the kit's Magic generators in six
 rows, each with a channel of Metal3 tracks above it, and side B of the bridge
 mirrors side A. The bootstrap capacitors are 3 x 3 arrays of 30 um units side
-by side in one orientation. The upper switches sit in two isolated p-wells,
-because PWA and PWB are separate nets switched in antiphase. The kit's
+by side in one orientation. The layout described here still has the upper
+switches in two isolated p-wells, because PWA and PWB were separate nets
+switched in antiphase. The schematic now has them in the substrate (note
+1.29), and the layout must follow it. The kit's
 KLayout deck finds no error (signoff run signoff/nartic_rect.toml). LVS does
 not pass: signoff reports the schematic's estimated wire loads as ideal
 elements, and with those taken out of a copy of the netlist it refuses the

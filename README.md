@@ -3,7 +3,7 @@
 NARTIC is the 13.56 MHz analog front end of a batteryless ISO/IEC 18000-3
 sensor tag in IHP SG13G2. A gate cross-connected NMOS bridge rectifies the
 tuned tag coil onto a 1 nF storage capacitor (VRECT, 1.5 to 3.3 V). Its upper
-switches sit in isolated p-wells and their gates are lifted by bootstrap
+switches sit in the substrate and their gates are lifted by bootstrap
 capacitors, by a lift that follows a replica of the switch's threshold. A
 shunt limiter across the antenna attacks from the antenna's peak and holds
 its gate while the antenna is up to about 10% below its level, so that a 10%
