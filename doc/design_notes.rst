@@ -204,8 +204,13 @@ and MNRA and MNRB are 1 um to keep the 1:100 replica for the demodulator.
 Copies of the fast run with the widths changed gave 43.4, 49.0, 48.9, 48.5
 and 46.4% for 50, 100, 150, 200 and 400 um, and 100 um with MDR and MDS at a
 quarter of their width (a lift 0.06 V higher) gave 47.6%. At tt 100 um gave
-57.4%, with 1.0 uA back per side. The fast corner is still below 50%, and
-the 65% goal at tt is not met.
+57.4%, with 1.0 uA back per side, and signoff sim at slow gave 63.8%. The
+fast corner is still below 50%, and the 65% goal at tt is not met.
+
+The drop also lowers the rail in limiting. rect_clamp at tt with 100 um met
+its rows (rail at most 2.760 V, ripple 17.3 mV, stress 3.196 V), but with the
+antenna held near 3.14 V the rail settles at 2.30 V with no load, against
+3.24 V with the isolated wells.
 
 1.20 Boosted gate floated with no field
 ---------------------------------------
