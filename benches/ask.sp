@@ -84,14 +84,9 @@ RTXD   TXD 0 1k
 VPRE    PRE 0 PWL(0 0 0.05u 1 0.5u 1 0.55u 0)
 BPRE    0 VRECT I = {ipre} * V(PRE) * min(1, max(0, ({vstart} - V(VRECT)) / 0.02))
 
-* reltol=1e-3 halves the CPU time of 1e-4. With the default vntol and
-* abstol, the isolated p-well's diodes (isolbox: rs and n=100 leakage terms
-* carrying femtoamperes) stopped onset at slow and ask at tt and fast with a
-* time step too small. 10 uV and 10 pA, far below any figure printed here,
-* let them converge (design notes, 4.6). In a pause at 1.5 V the well's
-* diodes still stopped the solver at tt or fast with the 2 ns step, with the
-* default Newton iterations and with trapezoidal integration; 60 iterations
-* and a 1 ns step pass (design notes 4.7).
+* 10 uV, 10 pA and 60 Newton iterations a step kept the isolated p-well's
+* diodes converging (design notes 4.6, 4.7); they are kept now the wells are
+* gone, since every figure printed here is far above them.
 .option reltol=1e-3 vntol=1e-5 abstol=1e-11 itl4=60
 
 .control
@@ -99,13 +94,13 @@ set num_threads=1
 save v(clk) v(dout) v(rstn) v(caldone) v(vdd12) v(vrect) v(srv) v(tgt) v(la) v(lb) v(vref06) v(ilim) v(ibr)
 + v(xrf.xrect.ap) v(xrf.xrect.cs) v(xrf.xrect.csd) v(xrf.xrect.csw) v(xrf.xrect.dd) v(xrf.xrect.exp) v(xrf.xrect.ga)
 + v(xrf.xrect.gb) v(xrf.xrect.gp) v(xrf.xrect.ka) v(xrf.xrect.kb) v(xrf.xrect.kp) v(xrf.xrect.ktb)
-+ v(xrf.xrect.nm) v(xrf.xrect.o1) v(xrf.xrect.pbl) v(xrf.xrect.pd) v(xrf.xrect.pr) v(xrf.xrect.pwa)
-+ v(xrf.xrect.pwb) v(xrf.xrect.rd4) v(xrf.xrect.rl1) v(xrf.xrect.rr) v(xrf.xrect.sg) v(xrf.xrect.sgf)
++ v(xrf.xrect.nm) v(xrf.xrect.o1) v(xrf.xrect.pbl) v(xrf.xrect.pd) v(xrf.xrect.pr)
++ v(xrf.xrect.rd4) v(xrf.xrect.rl1) v(xrf.xrect.rr) v(xrf.xrect.sg) v(xrf.xrect.sgf)
 + v(xrf.xrect.sgh) v(xrf.xrect.sh) v(xrf.xrect.sk) v(xrf.xrect.t) v(xrf.xrect.tap) v(xrf.xrect.tapd)
 + v(xrf.xrect.tb) v(xrf.xrect.td) v(xrf.xrect.vlg) v(xrf.xrect.vlift) v(xrf.xrect.vlim) v(xrf.xrect.vlr)
 + v(xrf.xrect.xs)
 + v(xdemod.a) v(xdemod.b)
-tran 1n 95u 0 1n uic
+tran 2n 95u 0 2n uic
 meas tran vrect_reached avg v(vrect) from=20u to=22u
 meas tran vrect_pause_min_v min v(vrect) from=24u to=95u
 meas tran field avg v(srv) from=20u to=22u

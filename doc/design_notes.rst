@@ -180,38 +180,6 @@ The lift of 0.2 to 0.3 V from MD1 (note 1.3) was below the threshold of the
 cascodes (MRCA, MRCB) that keep the refresh devices within 3.3 V while the
 gate is lifted.
 
-1.29 Body effect returned with the substrate switches
------------------------------------------------------
-The isolated p-wells of note 1.9 were removed, because signoff refuses an
-isolbox in LVS, Magic cannot extract one, and its diodes stopped the solver
-(notes 1.28 and 4.6). With MN3 and MN4 in the substrate and every size kept,
-rect_eff gave 55.4% at tt, 62.6% at slow and 46.4% at fast (signoff sim, 2.0
-V into 20 uA). A sense source on MN3 in a copy of the tt run read 14.2 uA
-into the rail and 4.0 uA back out of it, averaged over the window. The lift
-that CBA holds is the same in both half-cycles. At the top the switch's
-source is VRECT, and its threshold is about 0.42 V higher than at zero
-source voltage (0.94 against 0.52 V for 10 uA in 400 um at tt). While LA is
-low the source is LA, there is no body effect, and the 400 um switch leaks
-back from the rail at 2 V of drain. A larger lift only adds to that leak: a
-VLIFT forced to 0.5 V gave 51.2% and 0.6 V gave 17.8% at tt. A gate drive
-switched near the peak was not tried, since it would move about 0.5 pC of
-gate charge for 0.45 V on the 400 um switch every cycle, which at 13.56 MHz
-costs more power than the 0.45 V of drop saves at 20 uA.
-
-The back leakage scales with the width and the forward drop only with its
-logarithm, so the upper switches are now 100 um at the same lift reference,
-and MNRA and MNRB are 1 um to keep the 1:100 replica for the demodulator.
-Copies of the fast run with the widths changed gave 43.4, 49.0, 48.9, 48.5
-and 46.4% for 50, 100, 150, 200 and 400 um, and 100 um with MDR and MDS at a
-quarter of their width (a lift 0.06 V higher) gave 47.6%. At tt 100 um gave
-57.4%, with 1.0 uA back per side, and signoff sim at slow gave 63.8%. The
-fast corner is still below 50%, and the 65% goal at tt is not met.
-
-The drop also lowers the rail in limiting. rect_clamp at tt with 100 um met
-its rows (rail at most 2.760 V, ripple 17.3 mV, stress 3.196 V), but with the
-antenna held near 3.14 V the rail settles at 2.30 V with no load, against
-3.24 V with the isolated wells.
-
 1.20 Boosted gate floated with no field
 ---------------------------------------
 With no carrier the refresh switches are off and the boosted gates have no
@@ -329,7 +297,60 @@ MN1 and MN2 risers are still short, because a 16-finger device is only
 13.3 um wide. The following table gives the riser metal of each bridge device
 on Metal4 and Metal5 together.
 
-=============== =========== ============= ================ =====
+=============== =========== ============= ================ ============
+Device          Net         Risers        Width            Needed
+=============== =========== ============= ================ ============
+MN3 (MN4)       LA (LB)     24 x 1.2 um   57.6 um          23 um
+MN3 (MN4)       VRECT       20 x 1.2 um   48.0 um          23 um
+MSH, each side  LA, LB      13 x 1.2 um   31.2 um          11.5 um
+MN1 (MN2)       LA (LB)     5 x 1.2 um    12.0 um          23 um
+MN1 (MN2)       VSS         4 x 1.2 um    9.6 um           23 um
+=============== =========== ============= ================ ============
+
+signoff run signoff/nartic_rect.toml found no DRC error, matched 91 devices
+and 7 ports, extracted 7,385 fF of wiring, and caught the planted fault
+open_boot_plate (tests/faults/open_boot_plate.patch, the top plates of CBB
+left unconnected) in lvs. The core takes 266,249 um2 against 280,000. The
+verdict is SIGNOFF OPEN, with nartic_rect:spec:run the only open item.
+signoff/nartic.toml now gives nartic_rect its layout, and signoff sim signoff/nartic.toml rect_eff --corner
+tt --out build/signoff/lay_eff simulated the extracted netlist (its
+cells.spice holds the same nartic_rect as build/extracted/nartic_rect.spice).
+Its settling loop had reached 27 us after about 17 minutes and was stopped
+there, so no efficiency was read. No other bench or corner was run on the
+extracted core.
+
+1.29 Body effect returned with the substrate switches
+-----------------------------------------------------
+The isolated p-wells of note 1.9 were removed, because signoff refuses an
+isolbox in LVS, Magic cannot extract one, and its diodes stopped the solver
+(notes 1.28 and 4.6). With MN3 and MN4 in the substrate and every size kept,
+rect_eff gave 55.4% at tt, 62.6% at slow and 46.4% at fast (signoff sim, 2.0
+V into 20 uA). A sense source on MN3 in a copy of the tt run read 14.2 uA
+into the rail and 4.0 uA back out of it, averaged over the window. The lift
+that CBA holds is the same in both half-cycles. At the top the switch's
+source is VRECT, and its threshold is about 0.42 V higher than at zero
+source voltage (0.94 against 0.52 V for 10 uA in 400 um at tt). While LA is
+low the source is LA, there is no body effect, and the 400 um switch leaks
+back from the rail at 2 V of drain. A larger lift only adds to that leak: a
+VLIFT forced to 0.5 V gave 51.2% and 0.6 V gave 17.8% at tt. A gate drive
+switched near the peak was not tried, since it would move about 0.5 pC of
+gate charge for 0.45 V on the 400 um switch every cycle, which at 13.56 MHz
+costs more power than the 0.45 V of drop saves at 20 uA.
+
+The back leakage scales with the width and the forward drop only with its
+logarithm, so the upper switches are now 100 um at the same lift reference,
+and MNRA and MNRB are 1 um to keep the 1:100 replica for the demodulator.
+Copies of the fast run with the widths changed gave 43.4, 49.0, 48.9, 48.5
+and 46.4% for 50, 100, 150, 200 and 400 um, and 100 um with MDR and MDS at a
+quarter of their width (a lift 0.06 V higher) gave 47.6%. At tt 100 um gave
+57.4%, with 1.0 uA back per side, and signoff sim at slow gave 63.8%. The
+fast corner is still below 50%, and the 65% goal at tt is not met.
+
+The drop also lowers the rail in limiting. rect_clamp at tt with 100 um met
+its rows (rail at most 2.760 V, ripple 17.3 mV, stress 3.196 V), but with the
+antenna held near 3.14 V the rail settles at 2.30 V with no load, against
+3.24 V with the isolated wells.
+
 2 Regulator, bias and reset
 ===========================
 

@@ -395,6 +395,13 @@ set left -4.0
 set ports {LA LB VRECT VREF06 ILIM IBR VSS}
 foreach net [lsort [array names tracks]] {
     set spans $tracks($net)
+    # Inner nets carry their schematic names, which the extracted netlist
+    # keeps for the benches' probes
+    if {$net ni $ports} {
+        lassign [lindex $spans 0] row x1 x2 y half
+        box ${x1}um ${y}um ${x1}um ${y}um
+        label [string tolower $net] c metal3
+    }
     if {[llength $spans] == 1 && $net ni $ports} {
         lassign [lindex $spans 0] row x1 x2 y half
         rect m3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
