@@ -19,7 +19,7 @@ extract all
 ext2spice hierarchy off
 ext2spice format ngspice
 ext2spice subcircuit top on
-ext2spice cthresh 0
+ext2spice cthresh 1
 ext2spice merge conservative
 ext2spice -p $work -o $work/nartic_rect.spice
 
