@@ -34,6 +34,24 @@ close $in
 if {![regsub -line {^\.subckt nartic_rect\s*$} $text $header text]} {
     error "no bare .subckt nartic_rect line in $work/nartic_rect.spice"
 }
+# Magic puts a net's whole diffusion area and perimeter on one device, and a
+# merged device repeats it m times. Each transistor is written as one
+# multi-finger device instead (w times m, ng = m) without as, ad, ps and pd,
+# so that the kit's model draws its junctions as it does for the schematic.
+set lines {}
+foreach line [split $text \n] {
+    if {[regexp {^X\S+ .* sg13_hv_[np]mos } $line]} {
+        set fingers 1
+        regexp -nocase { m=(\d+)} $line -> fingers
+        regexp { w=([0-9.]+)u} $line -> width
+        regsub -all -nocase { (as|ad|ps|pd|m)=\S+} $line {} line
+        regsub { w=[0-9.]+u} $line " w=[expr {$width * $fingers}]u" line
+        append line " ng=$fingers"
+    }
+    lappend lines $line
+}
+set text [join $lines \n]
+
 set out [open $root/build/layout/nartic_rect_pex.spice w]
 puts -nonewline $out $text
 close $out
