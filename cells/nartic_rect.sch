@@ -7,9 +7,9 @@ E {}
 T {nartic_rect.sch  bootstrapped NMOS bridge and shunt limiter} 0 -260 0 0 0.4 0.4 {}
 T {bridge} 0 -160 0 0 0.3 0.3 {}
 T {cross-coupled pair, 5 mA peak at 0.15 V with Vgs 2 V} 80 -60 0 0 0.2 0.2 {}
-T {upper switches in the substrate, 100 um: wider leaks more back into the pin low than it saves in drop; L 0.6 for less DIBL} 480 -60 0 0 0.2 0.2 {}
+T {upper switches in the substrate, 200 um: wider leaks back into a low pin, narrower lets the antenna past 3.3 V on a step at slow; L 0.6 for less DIBL} 480 -60 0 0 0.2 0.2 {}
 T {bootstrap} 0 240 0 0 0.3 0.3 {}
-T {Cb 12 pF, over forty times the gate of MN3, so the lift hardly sags} 80 340 0 0 0.2 0.2 {}
+T {Cb 12 pF, over twenty times the gate of MN3, so the lift hardly sags} 80 340 0 0 0.2 0.2 {}
 T {refresh, GA to VLIFT while the other pin is high} 480 340 0 0 0.2 0.2 {}
 T {cascodes hold MRS within 3.3 V when GA is lifted} 480 140 0 0 0.2 0.2 {}
 T {bleed, holds GA at its pin with no field (9 nA leakage at fast)} 880 140 0 0 0.2 0.2 {}
@@ -34,12 +34,12 @@ C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=LB}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=LA}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=MN3 l=0.6u w=100u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=MN3 l=0.6u w=200u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l9 lab=LA}
 C {lab_pin.sym} 480 0 0 0 {name=l10 lab=GA}
 C {lab_pin.sym} 520 30 0 0 {name=l11 lab=VRECT}
 C {lab_pin.sym} 520 0 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 0 {name=MN4 l=0.6u w=100u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 0 {name=MN4 l=0.6u w=200u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 0 {name=l13 lab=LB}
 C {lab_pin.sym} 680 0 0 0 {name=l14 lab=GB}
 C {lab_pin.sym} 720 30 0 0 {name=l15 lab=VRECT}
@@ -60,12 +60,12 @@ C {lab_pin.sym} 720 370 0 0 {name=l25 lab=KB}
 C {lab_pin.sym} 680 400 0 0 {name=l26 lab=LA}
 C {lab_pin.sym} 720 430 0 0 {name=l27 lab=VLIFT}
 C {lab_pin.sym} 720 400 0 0 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MNRA l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MNRA l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l99 lab=LA}
 C {lab_pin.sym} 880 0 0 0 {name=l100 lab=GA}
 C {lab_pin.sym} 920 30 0 0 {name=l101 lab=IBR}
 C {lab_pin.sym} 920 0 0 0 {name=l102 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 0 0 0 {name=MNRB l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 0 0 0 {name=MNRB l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -30 0 0 {name=l103 lab=LB}
 C {lab_pin.sym} 1080 0 0 0 {name=l104 lab=GB}
 C {lab_pin.sym} 1120 30 0 0 {name=l105 lab=IBR}

@@ -307,17 +307,16 @@ MN1 (MN2)       LA (LB)     5 x 1.2 um    12.0 um          23 um
 MN1 (MN2)       VSS         4 x 1.2 um    9.6 um           23 um
 =============== =========== ============= ================ ============
 
-signoff run signoff/nartic_rect.toml found no DRC error, matched 91 devices
-and 7 ports, extracted 7,385 fF of wiring, and caught the planted fault
-open_boot_plate (tests/faults/open_boot_plate.patch, the top plates of CBB
-left unconnected) in lvs. The core takes 266,249 um2 against 280,000. The
-verdict is SIGNOFF OPEN, with nartic_rect:spec:run the only open item.
-signoff/nartic.toml now gives nartic_rect its layout, and signoff sim signoff/nartic.toml rect_eff --corner
-tt --out build/signoff/lay_eff simulated the extracted netlist (its
-cells.spice holds the same nartic_rect as build/extracted/nartic_rect.spice).
-Its settling loop had reached 27 us after about 17 minutes and was stopped
-there, so no efficiency was read. No other bench or corner was run on the
-extracted core.
+layout/nartic_rect_pex.tcl extracts the GDS in Magic with capacitance only,
+drops coupling below 1 fF (97% of the wiring capacitance is kept) and merges
+parallel fingers, and the layout script labels every inner net with its
+schematic name so that the benches' probes still find it. signoff run
+signoff/nartic_rect.toml found no DRC error, matched 91 devices and 7 ports,
+accepted that netlist as an extraction of the cell (pex), and caught the
+planted fault open_boot_plate (tests/faults/open_boot_plate.patch, the top
+plates of CBB left unconnected) in lvs. The core takes 266,249 um2 against
+280,000. signoff/nartic.toml still simulates the schematic core, for the
+reason given in note 1.30.
 
 1.29 Body effect returned with the substrate switches
 -----------------------------------------------------
@@ -346,10 +345,28 @@ quarter of their width (a lift 0.06 V higher) gave 47.6%. At tt 100 um gave
 57.4%, with 1.0 uA back per side, and signoff sim at slow gave 63.8%. The
 fast corner is still below 50%, and the 65% goal at tt is not met.
 
-The drop also lowers the rail in limiting. rect_clamp at tt with 100 um met
-its rows (rail at most 2.760 V, ripple 17.3 mV, stress 3.196 V), but with the
-antenna held near 3.14 V the rail settles at 2.30 V with no load, against
-3.24 V with the isolated wells.
+The drop also lowers the rail in limiting. In rect_clamp at 4.0 V with no
+load the rail ends at 2.30 V at tt, 2.31 V at slow and 2.29 V at fast, with
+the antenna held near 3.1 V (whole run of the schematic). The step from a
+settled 0.4 V to 4.0 V drove the antenna to 3.34 V at slow against 3.3 V,
+for about one carrier cycle, since the rail now takes less of the step's
+charge through the bridge. That miss is listed in signoff/pending.
+
+1.30 Extracted core short of the schematic's efficiency
+--------------------------------------------------------
+The first extracted netlist gave 37.2% in rect_eff at tt against 57.4% for
+the schematic, with the same solver settings. Magic had put each net's whole
+diffusion area and perimeter on one device (185 um2 and 1.3 mm of drain on
+MN4's merged instance), and the merge repeated it m times. With each
+transistor written as one multi-finger device, so that the kit's model draws
+the junctions as for the schematic, the extracted core gave 47.0%, and with
+every wiring capacitance taken out of that netlist 57.6% (copies of the
+signoff sim run at tt). Taking out only the coupling between LA and LB, only
+the coupling of the pins to inner nodes, or only the pins' capacitance to
+VSS and VRECT gave 44.9%, 41.3% and 45.5%, but the search also landed at a
+different output power in each (40 to 46 uW), so these figures do not yet
+separate the causes. Until the loss is found and the wiring mended,
+signoff/nartic.toml simulates the schematic core.
 
 2 Regulator, bias and reset
 ===========================
@@ -622,6 +639,24 @@ strong field: the antenna peak moves only from 2.96 to 2.90 V (fast). Whether
 a reader can sense the tag at the strongest field is open. At slow the
 weakest field held the rail at 1.06 to 1.17 V under 22 uA, below the 1.5 V
 bottom of the rail's range.
+
+4.9 Solver settings and run time
+--------------------------------
+The first 12 us of frame at tt (schematic, with the isolated wells) took 222 s
+with the kit's gear integration, 28,575 accepted and 13,083 rejected time
+points. Trapezoidal integration took 169 s, and trapezoidal with a charge
+tolerance (chgtol) of 0.1 pC and 1 pC took 103 s and 76 s. The truncation
+tolerance and the Newton iteration limit did not change a single time
+point, and device bypass made the run slower. On the extracted core the
+coupling capacitance filled the sparse matrix, and factoring took 121 of
+191 s, against 5.7 s with KLU. None of this was kept. In a whole run with
+trapezoidal integration, 1 pC and KLU, every ask case, frame at tt and slow,
+and one release_margin sample stopped with a time step too small, and KLU
+failed the operating point of every offset sample with each option set
+tried. Gear with 1 pC and the sparse solver still stopped ask (1.5 V, tt)
+at 2.5 us and frame (tt) at 21.9 us. The benches keep the kit's settings.
+ask went back from a 1 ns to a 2 ns maximum step, since the 1 ns step was
+needed only for the isolated wells' diodes (note 4.7).
 
 5 Weakest field and crossings
 =============================
