@@ -84,9 +84,9 @@ RTXD   TXD 0 1k
 VPRE    PRE 0 PWL(0 0 0.05u 1 0.5u 1 0.55u 0)
 BPRE    0 VRECT I = {ipre} * V(PRE) * min(1, max(0, ({vstart} - V(VRECT)) / 0.02))
 
-* 10 uV, 10 pA and 60 Newton iterations a step kept the isolated p-well's
-* diodes converging (design notes 4.6, 4.7); they are kept now the wells are
-* gone, since every figure printed here is far above them.
+* 10 uV, 10 pA, 60 Newton iterations a step and a 1 ns step were needed for
+* the isolated p-well's diodes (design notes 4.6, 4.7). With the wells gone a
+* 2 ns step still stopped the 1.5 V case at tt at 7 us (design notes 4.9).
 .option reltol=1e-3 vntol=1e-5 abstol=1e-11 itl4=60
 
 .control
@@ -100,7 +100,7 @@ save v(clk) v(dout) v(rstn) v(caldone) v(vdd12) v(vrect) v(srv) v(tgt) v(la) v(l
 + v(xrf.xrect.tb) v(xrf.xrect.td) v(xrf.xrect.vlg) v(xrf.xrect.vlift) v(xrf.xrect.vlim) v(xrf.xrect.vlr)
 + v(xrf.xrect.xs)
 + v(xdemod.a) v(xdemod.b)
-tran 2n 95u 0 2n uic
+tran 1n 95u 0 1n uic
 meas tran vrect_reached avg v(vrect) from=20u to=22u
 meas tran vrect_pause_min_v min v(vrect) from=24u to=95u
 meas tran field avg v(srv) from=20u to=22u
