@@ -655,8 +655,9 @@ and one release_margin sample stopped with a time step too small, and KLU
 failed the operating point of every offset sample with each option set
 tried. Gear with 1 pC and the sparse solver still stopped ask (1.5 V, tt)
 at 2.5 us and frame (tt) at 21.9 us. The benches keep the kit's settings.
-ask went back from a 1 ns to a 2 ns maximum step, since the 1 ns step was
-needed only for the isolated wells' diodes (note 4.7).
+A 2 ns maximum step in ask, tried once the isolated wells were gone, stopped
+the 1.5 V case at tt at 7.0 us in a whole run (.ci/run of 79303e0), so ask
+keeps its 1 ns step (note 4.7).
 
 5 Weakest field and crossings
 =============================
