@@ -53,16 +53,12 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-layout: build/layout/nartic_rect.gds build/layout/nartic_rect_pex.spice
+layout: build/layout/nartic_rect.gds
 
 build/layout/nartic_rect.gds: layout/nartic_rect.tcl build/cells/nartic_rect.spice
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/nartic_rect.log 2>&1 < /dev/null
 	@test -f $@ || { echo "magic wrote no $@ (see build/layout/nartic_rect.log)"; exit 1; }
-
-build/layout/nartic_rect_pex.spice: layout/nartic_rect_pex.tcl build/layout/nartic_rect.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/nartic_rect_pex.log 2>&1 < /dev/null
-	@test -f $@ || { echo "magic wrote no $@ (see build/layout/nartic_rect_pex.log)"; exit 1; }
 
 # -----------------------------------------------------------------------------
 # Tests

@@ -84,9 +84,14 @@ RTXD   TXD 0 1k
 VPRE    PRE 0 PWL(0 0 0.05u 1 0.5u 1 0.55u 0)
 BPRE    0 VRECT I = {ipre} * V(PRE) * min(1, max(0, ({vstart} - V(VRECT)) / 0.02))
 
-* 10 uV, 10 pA, 60 Newton iterations a step and a 1 ns step were needed for
-* the isolated p-well's diodes (design notes 4.6, 4.7). With the wells gone a
-* 2 ns step still stopped the 1.5 V case at tt at 7 us (design notes 4.9).
+* reltol=1e-3 halves the CPU time of 1e-4. With the default vntol and
+* abstol, the isolated p-well's diodes (isolbox: rs and n=100 leakage terms
+* carrying femtoamperes) stopped onset at slow and ask at tt and fast with a
+* time step too small. 10 uV and 10 pA, far below any figure printed here,
+* let them converge (design notes, 4.6). In a pause at 1.5 V the well's
+* diodes still stopped the solver at tt or fast with the 2 ns step, with the
+* default Newton iterations and with trapezoidal integration; 60 iterations
+* and a 1 ns step pass (design notes 4.7).
 .option reltol=1e-3 vntol=1e-5 abstol=1e-11 itl4=60
 
 .control
@@ -94,8 +99,8 @@ set num_threads=1
 save v(clk) v(dout) v(rstn) v(caldone) v(vdd12) v(vrect) v(srv) v(tgt) v(la) v(lb) v(vref06) v(ilim) v(ibr)
 + v(xrf.xrect.ap) v(xrf.xrect.cs) v(xrf.xrect.csd) v(xrf.xrect.csw) v(xrf.xrect.dd) v(xrf.xrect.exp) v(xrf.xrect.ga)
 + v(xrf.xrect.gb) v(xrf.xrect.gp) v(xrf.xrect.ka) v(xrf.xrect.kb) v(xrf.xrect.kp) v(xrf.xrect.ktb)
-+ v(xrf.xrect.nm) v(xrf.xrect.o1) v(xrf.xrect.pbl) v(xrf.xrect.pd) v(xrf.xrect.pr)
-+ v(xrf.xrect.rd4) v(xrf.xrect.rl1) v(xrf.xrect.rr) v(xrf.xrect.sg) v(xrf.xrect.sgf)
++ v(xrf.xrect.nm) v(xrf.xrect.o1) v(xrf.xrect.pbl) v(xrf.xrect.pd) v(xrf.xrect.pr) v(xrf.xrect.pwa)
++ v(xrf.xrect.pwb) v(xrf.xrect.rd4) v(xrf.xrect.rl1) v(xrf.xrect.rr) v(xrf.xrect.sg) v(xrf.xrect.sgf)
 + v(xrf.xrect.sgh) v(xrf.xrect.sh) v(xrf.xrect.sk) v(xrf.xrect.t) v(xrf.xrect.tap) v(xrf.xrect.tapd)
 + v(xrf.xrect.tb) v(xrf.xrect.td) v(xrf.xrect.vlg) v(xrf.xrect.vlift) v(xrf.xrect.vlim) v(xrf.xrect.vlr)
 + v(xrf.xrect.xs)

@@ -45,15 +45,15 @@ set num_threads=1
 save v(vr) v(la) v(lb) v(vr2) v(lc) v(ld) v(vref06) v(vref062) v(ilim) v(ilim2)
 + v(xrf.xrect.ap) v(xrf.xrect.cs) v(xrf.xrect.csd) v(xrf.xrect.csw) v(xrf.xrect.dd) v(xrf.xrect.exp) v(xrf.xrect.ga)
 + v(xrf.xrect.gb) v(xrf.xrect.gp) v(xrf.xrect.ka) v(xrf.xrect.kb) v(xrf.xrect.kp) v(xrf.xrect.ktb)
-+ v(xrf.xrect.nm) v(xrf.xrect.o1) v(xrf.xrect.pbl) v(xrf.xrect.pd) v(xrf.xrect.pr)
-+ v(xrf.xrect.rd4) v(xrf.xrect.rl1) v(xrf.xrect.rr) v(xrf.xrect.sg) v(xrf.xrect.sgf)
++ v(xrf.xrect.nm) v(xrf.xrect.o1) v(xrf.xrect.pbl) v(xrf.xrect.pd) v(xrf.xrect.pr) v(xrf.xrect.pwa)
++ v(xrf.xrect.pwb) v(xrf.xrect.rd4) v(xrf.xrect.rl1) v(xrf.xrect.rr) v(xrf.xrect.sg) v(xrf.xrect.sgf)
 + v(xrf.xrect.sgh) v(xrf.xrect.sh) v(xrf.xrect.sk) v(xrf.xrect.t) v(xrf.xrect.tap) v(xrf.xrect.tapd)
 + v(xrf.xrect.tb) v(xrf.xrect.td) v(xrf.xrect.vlg) v(xrf.xrect.vlift) v(xrf.xrect.vlim) v(xrf.xrect.vlr)
 + v(xrf.xrect.xs)
 + v(xrf2.xrect.ap) v(xrf2.xrect.cs) v(xrf2.xrect.csd) v(xrf2.xrect.csw) v(xrf2.xrect.dd) v(xrf2.xrect.exp) v(xrf2.xrect.ga)
 + v(xrf2.xrect.gb) v(xrf2.xrect.gp) v(xrf2.xrect.ka) v(xrf2.xrect.kb) v(xrf2.xrect.kp) v(xrf2.xrect.ktb)
-+ v(xrf2.xrect.nm) v(xrf2.xrect.o1) v(xrf2.xrect.pbl) v(xrf2.xrect.pd) v(xrf2.xrect.pr)
-+ v(xrf2.xrect.rd4) v(xrf2.xrect.rl1) v(xrf2.xrect.rr) v(xrf2.xrect.sg) v(xrf2.xrect.sgf)
++ v(xrf2.xrect.nm) v(xrf2.xrect.o1) v(xrf2.xrect.pbl) v(xrf2.xrect.pd) v(xrf2.xrect.pr) v(xrf2.xrect.pwa)
++ v(xrf2.xrect.pwb) v(xrf2.xrect.rd4) v(xrf2.xrect.rl1) v(xrf2.xrect.rr) v(xrf2.xrect.sg) v(xrf2.xrect.sgf)
 + v(xrf2.xrect.sgh) v(xrf2.xrect.sh) v(xrf2.xrect.sk) v(xrf2.xrect.t) v(xrf2.xrect.tap) v(xrf2.xrect.tapd)
 + v(xrf2.xrect.tb) v(xrf2.xrect.td) v(xrf2.xrect.vlg) v(xrf2.xrect.vlift) v(xrf2.xrect.vlim) v(xrf2.xrect.vlr)
 + v(xrf2.xrect.xs)

@@ -37,8 +37,8 @@ set num_threads=1
 save i(vrail) i(vsa) i(vsb) i(vsma) i(vsmb) i(vst) v(ilim) v(la) v(lb) v(vr) v(vref06)
 + v(xrect.ap) v(xrect.cs) v(xrect.csd) v(xrect.csw) v(xrect.dd) v(xrect.exp) v(xrect.ga)
 + v(xrect.gb) v(xrect.gp) v(xrect.ka) v(xrect.kb) v(xrect.kp) v(xrect.ktb)
-+ v(xrect.nm) v(xrect.o1) v(xrect.pbl) v(xrect.pd) v(xrect.pr)
-+ v(xrect.rd4) v(xrect.rl1) v(xrect.rr) v(xrect.sg) v(xrect.sgf)
++ v(xrect.nm) v(xrect.o1) v(xrect.pbl) v(xrect.pd) v(xrect.pr) v(xrect.pwa)
++ v(xrect.pwb) v(xrect.rd4) v(xrect.rl1) v(xrect.rr) v(xrect.sg) v(xrect.sgf)
 + v(xrect.sgh) v(xrect.sh) v(xrect.sk) v(xrect.t) v(xrect.tap) v(xrect.tapd)
 + v(xrect.tb) v(xrect.td) v(xrect.vlg) v(xrect.vlift) v(xrect.vlim) v(xrect.vlr)
 + v(xrect.xs)
@@ -165,8 +165,8 @@ let window_start = time * 0 + tmeas
 linearize window_start v(ilim) v(la) v(lb) v(vr) v(vref06)
 + v(xrect.ap) v(xrect.cs) v(xrect.csd) v(xrect.csw) v(xrect.dd) v(xrect.exp) v(xrect.ga)
 + v(xrect.gb) v(xrect.gp) v(xrect.ka) v(xrect.kb) v(xrect.kp) v(xrect.ktb)
-+ v(xrect.nm) v(xrect.o1) v(xrect.pbl) v(xrect.pd) v(xrect.pr)
-+ v(xrect.rd4) v(xrect.rl1) v(xrect.rr) v(xrect.sg) v(xrect.sgf)
++ v(xrect.nm) v(xrect.o1) v(xrect.pbl) v(xrect.pd) v(xrect.pr) v(xrect.pwa)
++ v(xrect.pwb) v(xrect.rd4) v(xrect.rl1) v(xrect.rr) v(xrect.sg) v(xrect.sgf)
 + v(xrect.sgh) v(xrect.sh) v(xrect.sk) v(xrect.t) v(xrect.tap) v(xrect.tapd)
 + v(xrect.tb) v(xrect.td) v(xrect.vlg) v(xrect.vlift) v(xrect.vlim) v(xrect.vlr)
 + v(xrect.xs)

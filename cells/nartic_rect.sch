@@ -7,16 +7,19 @@ E {}
 T {nartic_rect.sch  bootstrapped NMOS bridge and shunt limiter} 0 -260 0 0 0.4 0.4 {}
 T {bridge} 0 -160 0 0 0.3 0.3 {}
 T {cross-coupled pair, 5 mA peak at 0.15 V with Vgs 2 V} 80 -60 0 0 0.2 0.2 {}
-T {upper switches in the substrate, 200 um: wider leaks back into a low pin, narrower lets the antenna past 3.3 V on a step at slow; L 0.6 for less DIBL} 480 -60 0 0 0.2 0.2 {}
+T {upper switches, 95 uA into 2.9 V from a 3.2 V peak; L 0.6 for less DIBL} 480 -60 0 0 0.2 0.2 {}
 T {bootstrap} 0 240 0 0 0.3 0.3 {}
-T {Cb 12 pF, over twenty times the gate of MN3, so the lift hardly sags} 80 340 0 0 0.2 0.2 {}
+T {Cb 12 pF, eleven times the gate of MN3 when on} 80 340 0 0 0.2 0.2 {}
 T {refresh, GA to VLIFT while the other pin is high} 480 340 0 0 0.2 0.2 {}
+T {isolated p-wells, 36 x 30 um inside a ring at VRECT} 1280 -60 0 0 0.2 0.2 {}
 T {cascodes hold MRS within 3.3 V when GA is lifted} 480 140 0 0 0.2 0.2 {}
 T {bleed, holds GA at its pin with no field (9 nA leakage at fast)} 880 140 0 0 0.2 0.2 {}
 T {lift reference} 1680 240 0 0 0.3 0.3 {}
 T {60 nA a branch at 2 V; MFR and MF alike, MDR and MDS alike} 1780 340 0 0 0.2 0.2 {}
-T {MDR and MDS: 1.2 nA/um at the switch L, lift 0.44 V at 2 V} 1780 600 0 0 0.2 0.2 {}
-T {replica 1:100 beside the switch, source at IBR} 880 -60 0 0 0.2 0.2 {}
+T {MDR and MDS: MN3 density at its own L, lift 0.43 V at 2 V} 1780 600 0 0 0.2 0.2 {}
+T {well switches: to the pin below VRECT less a threshold, to VRECT once GA lifts} 1680 -60 0 0 0.2 0.2 {}
+T {5.4 pF, five times the well, so it follows the pin between the switches} 2480 -100 0 0 0.2 0.2 {}
+T {replica 1:100 in the switch p-well, source at IBR} 880 -60 0 0 0.2 0.2 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=LA}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=LB}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=VRECT}
@@ -34,16 +37,16 @@ C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=LB}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=LA}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=MN3 l=0.6u w=200u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=MN3 l=0.6u w=400u ng=80 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l9 lab=LA}
 C {lab_pin.sym} 480 0 0 0 {name=l10 lab=GA}
 C {lab_pin.sym} 520 30 0 0 {name=l11 lab=VRECT}
-C {lab_pin.sym} 520 0 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 0 {name=MN4 l=0.6u w=200u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 0 0 0 {name=l12 lab=PWA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 0 {name=MN4 l=0.6u w=400u ng=80 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 0 {name=l13 lab=LB}
 C {lab_pin.sym} 680 0 0 0 {name=l14 lab=GB}
 C {lab_pin.sym} 720 30 0 0 {name=l15 lab=VRECT}
-C {lab_pin.sym} 720 0 0 0 {name=l16 lab=VSS}
+C {lab_pin.sym} 720 0 0 0 {name=l16 lab=PWB}
 C {sg13g2_pr/cap_cmim.sym} 100 400 0 0 {name=CBA model=cap_cmim w=90e-6 l=90e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 370 0 0 {name=l17 lab=GA}
 C {lab_pin.sym} 100 430 0 0 {name=l18 lab=LA}
@@ -60,16 +63,30 @@ C {lab_pin.sym} 720 370 0 0 {name=l25 lab=KB}
 C {lab_pin.sym} 680 400 0 0 {name=l26 lab=LA}
 C {lab_pin.sym} 720 430 0 0 {name=l27 lab=VLIFT}
 C {lab_pin.sym} 720 400 0 0 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MNRA l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1300 400 0 0 {name=CWA model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1300 370 0 0 {name=l35 lab=GA}
+C {lab_pin.sym} 1300 430 0 0 {name=l36 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1400 400 0 0 {name=CWB model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1400 370 0 0 {name=l37 lab=GB}
+C {lab_pin.sym} 1400 430 0 0 {name=l38 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MNRA l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l99 lab=LA}
 C {lab_pin.sym} 880 0 0 0 {name=l100 lab=GA}
 C {lab_pin.sym} 920 30 0 0 {name=l101 lab=IBR}
-C {lab_pin.sym} 920 0 0 0 {name=l102 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 0 0 0 {name=MNRB l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 0 0 0 {name=l102 lab=PWA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 0 0 0 {name=MNRB l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -30 0 0 {name=l103 lab=LB}
 C {lab_pin.sym} 1080 0 0 0 {name=l104 lab=GB}
 C {lab_pin.sym} 1120 30 0 0 {name=l105 lab=IBR}
-C {lab_pin.sym} 1120 0 0 0 {name=l106 lab=VSS}
+C {lab_pin.sym} 1120 0 0 0 {name=l106 lab=PWB}
+C {sg13g2_pr/isolbox.sym} 1300 0 0 0 {name=ISA model=isolbox l=38u w=32u spiceprefix=X}
+C {lab_pin.sym} 1300 -60 0 0 {name=l200 lab=PWA}
+C {lab_pin.sym} 1300 0 0 0 {name=l201 lab=VRECT}
+C {lab_pin.sym} 1300 60 0 0 {name=l202 lab=VSS}
+C {sg13g2_pr/isolbox.sym} 1500 0 0 0 {name=ISB model=isolbox l=38u w=32u spiceprefix=X}
+C {lab_pin.sym} 1500 -60 0 0 {name=l203 lab=PWB}
+C {lab_pin.sym} 1500 0 0 0 {name=l204 lab=VRECT}
+C {lab_pin.sym} 1500 60 0 0 {name=l205 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 200 0 0 {name=MRCA l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 170 0 0 {name=l206 lab=GA}
 C {lab_pin.sym} 480 200 0 0 {name=l207 lab=VRECT}
@@ -109,6 +126,32 @@ C {lab_pin.sym} 2220 540 0 0 {name=l233 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 2400 540 0 0 {name=CL model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 510 0 0 {name=l234 lab=VLIFT}
 C {lab_pin.sym} 2400 570 0 0 {name=l235 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 0 0 0 {name=MSA1 l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 -30 0 0 {name=l300 lab=PWA}
+C {lab_pin.sym} 1680 0 0 0 {name=l301 lab=VRECT}
+C {lab_pin.sym} 1720 30 0 0 {name=l302 lab=LA}
+C {lab_pin.sym} 1720 0 0 0 {name=l303 lab=PWA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 0 0 0 {name=MSA2 l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 -30 0 0 {name=l304 lab=PWA}
+C {lab_pin.sym} 1880 0 0 0 {name=l305 lab=GA}
+C {lab_pin.sym} 1920 30 0 0 {name=l306 lab=VRECT}
+C {lab_pin.sym} 1920 0 0 0 {name=l307 lab=PWA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 0 0 0 {name=MSB1 l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 -30 0 0 {name=l308 lab=PWB}
+C {lab_pin.sym} 2080 0 0 0 {name=l309 lab=VRECT}
+C {lab_pin.sym} 2120 30 0 0 {name=l310 lab=LB}
+C {lab_pin.sym} 2120 0 0 0 {name=l311 lab=PWB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 0 0 0 {name=MSB2 l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 -30 0 0 {name=l312 lab=PWB}
+C {lab_pin.sym} 2280 0 0 0 {name=l313 lab=GB}
+C {lab_pin.sym} 2320 30 0 0 {name=l314 lab=VRECT}
+C {lab_pin.sym} 2320 0 0 0 {name=l315 lab=PWB}
+C {sg13g2_pr/cap_cmim.sym} 2500 0 0 0 {name=CPA model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2500 -30 0 0 {name=l316 lab=PWA}
+C {lab_pin.sym} 2500 30 0 0 {name=l317 lab=LA}
+C {sg13g2_pr/cap_cmim.sym} 2700 0 0 0 {name=CPB model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2700 -30 0 0 {name=l318 lab=PWB}
+C {lab_pin.sym} 2700 30 0 0 {name=l319 lab=LB}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 200 0 0 {name=MBA l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 0 {name=l350 lab=GA}
 C {lab_pin.sym} 880 200 0 0 {name=l351 lab=LA}
@@ -512,3 +555,28 @@ C {lab_pin.sym} 900 4830 0 0 {name=lm237 lab=ILIM}
 C {lab_pin.sym} 860 4860 0 0 {name=lm238 lab=SGF}
 C {lab_pin.sym} 900 4890 0 0 {name=lm239 lab=VSS}
 C {lab_pin.sym} 900 4860 0 0 {name=lm240 lab=VSS}
+T {wire loads} 80 5000 0 0 0.2 0.2 {}
+T {gate run of the shunt} 40 5170 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 100 5120 0 0 {name=CWS model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 100 5090 0 0 {name=lm241 lab=SG}
+C {lab_pin.sym} 100 5150 0 0 {name=lm242 lab=VSS}
+T {peak node} 300 5170 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 360 5120 0 0 {name=CWP model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 360 5090 0 0 {name=lm243 lab=AP}
+C {lab_pin.sym} 360 5150 0 0 {name=lm244 lab=VSS}
+T {limiter supply run} 560 5170 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 620 5120 0 0 {name=CWV model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 620 5090 0 0 {name=lm245 lab=VLIM}
+C {lab_pin.sym} 620 5150 0 0 {name=lm246 lab=VSS}
+T {divider tap} 820 5170 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 880 5120 0 0 {name=CWT model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 880 5090 0 0 {name=lm247 lab=TAP}
+C {lab_pin.sym} 880 5150 0 0 {name=lm248 lab=VSS}
+T {deep tap} 1080 5170 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1140 5120 0 0 {name=CWD model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1140 5090 0 0 {name=lm249 lab=TAPD}
+C {lab_pin.sym} 1140 5150 0 0 {name=lm250 lab=VSS}
+T {window tail} 1340 5170 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 5120 0 0 {name=CWW model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1400 5090 0 0 {name=lm251 lab=CSW}
+C {lab_pin.sym} 1400 5150 0 0 {name=lm252 lab=VSS}

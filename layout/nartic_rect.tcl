@@ -211,9 +211,8 @@ proc cap {name row x y w l nx ny} {
 # -----------------------------------------------------------------------------
 # Each row of devices has a channel above it with one Metal3 track per net.
 # Nets that reach several channels are joined by Metal4 trunks on the left.
-# The bridge nets carry 23 mA at peak, so in the bridge row their tracks
-# come first and are 24 um tall, and their risers are doubled on Metal5 up
-# to their own track (1 mA per um of width is assumed).
+# The bridge nets carry 23 mA at peak. In the bridge row their risers and
+# tracks are doubled on Metal5, and their tracks come first.
 set wide {LA LB VRECT VSS}
 
 proc channel {row base} {
@@ -223,7 +222,7 @@ proc channel {row base} {
                       [lmap net $names {expr {$net in $wide ? [continue] : $net}}]]
     set y $base
     foreach net $names {
-        set width [expr {$net in $wide ? ($row eq "bridge" ? 24.0 : 2.0) : 0.5}]
+        set width [expr {$net in $wide ? ($row eq "bridge" ? 12.0 : 2.0) : 0.5}]
         set track($net) [expr {$y + $width / 2.0}]
         set size($net) $width
         set y [expr {$y + $width + 0.8}]
@@ -243,9 +242,13 @@ proc channel {row base} {
                 rect via3 [expr {$x - $half + 0.05}] [expr {$level - $reach}] [expr {$x + $half - 0.05}] [expr {$level + $reach}]
             }
             if {$row eq "bridge" && $net in $wide && $width > 1.0} {
-                rect m5 [expr {$x - $half}] [expr {$y0 - $height / 2.0}] [expr {$x + $half}] $top
-                rect via4 [expr {$x - $half + 0.05}] [expr {$y0 - $height / 2.0 + 0.05}] [expr {$x + $half - 0.05}] [expr {$top - 0.05}]
+                rect m5 [expr {$x - $half}] [expr {$y0 - $height / 2.0}] [expr {$x + $half}] [expr {$base - 0.5}]
+                rect via4 [expr {$x - $half + 0.05}] [expr {$y0 - $height / 2.0 + 0.05}] [expr {$x + $half - 0.05}] [expr {$base - 0.6}]
+                rect via4 [expr {$x - $half + 0.05}] [expr {$track($net) - $size($net) / 2.0 + 0.05}] [expr {$x + $half - 0.05}] [expr {$top - 0.05}]
             }
+        }
+        if {$row eq "bridge" && $net in $wide} {
+            rect m5 [expr {[tcl::mathfunc::min {*}$xs] - 0.6}] [expr {$track($net) - $size($net) / 2.0}] [expr {[tcl::mathfunc::max {*}$xs] + 0.6}] $top
         }
         set half [expr {$size($net) / 2.0}]
         lappend tracks($net) [list $row [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $track($net) $half]
@@ -254,73 +257,58 @@ proc channel {row base} {
 }
 
 # -----------------------------------------------------------------------------
-# Bridge row: bridge, replicas and shunt
+# Bridge row: isolated p-wells of the upper switches, bridge and shunt
 # -----------------------------------------------------------------------------
-# A device of more than 20 fingers is drawn as equal parts side by side,
-# never stacked, because stacked parts would share one set of risers. The
-# shunt is halved between the sides, up to 50 fingers a part. Side A runs
-# leftwards from the axis and side B mirrors it.
+# Side A is drawn at x = 80..130 and side B mirrored about x = 180.
 set axis 180.0
 proc mirror {side x} {
     global axis
     expr {$side eq "A" ? $x : 2 * $axis - $x}
 }
 
-proc fingers {ng most} {
-    for {set count [expr {int(ceil($ng / double($most)))}]} {$ng % $count} {incr count} {}
-    expr {$ng / $count}
-}
-
-proc ringy {name} {
-    global param
-    expr {$param($name,w) / $param($name,ng) / 2.0 + 0.67}
-}
-
-set tallest [tcl::mathfunc::max {*}[lmap name {XMN1 XMNRA XMN3 XMSH} {ringy $name}]]
-set row_y [expr {4.5 + $tallest}]
-
-# Parts of nf fingers placed with their rings' inner side at edge; returns
-# the outer edge of the last one, beyond its gate pin and a gap.
-proc bridge_parts {net side edge count nf} {
-    global param row_y
-    set w [expr {double($param($net,w)) / $param($net,ng)}]
-    set ringx [expr {$nf * ($param($net,l) + 0.38) / 2.0 + 0.59}]
-    for {set part 0} {$part < $count} {incr part} {
-        set cx [expr {$edge - $ringx}]
-        mos ${net}_$side$part bridge sg13_hv_nmos [mirror $side $cx] $row_y $w $param($net,l) $nf $net [expr {$side eq "A" ? 1 : -1}]
-        set edge [expr {$cx - $ringx - 0.8 - 3.0}]
+foreach side {A B} upper {MN3 MN4} flip {1 -1} {
+    for {set part 0} {$part < 4} {incr part} {
+        mos ${upper}_$part bridge sg13_hv_nmos [mirror $side 95] [expr {8 + 10 * $part}] 5 0.6 20 X$upper $flip
     }
-    return $edge
+    mos XMS${side}1 bridge sg13_hv_nmos [mirror $side 113] 10 10 0.45 4 {} $flip
+    mos XMS${side}2 bridge sg13_hv_nmos [mirror $side 120.5] 10 10 0.45 2 {} $flip
+    mos XMNR$side   bridge sg13_hv_nmos [mirror $side 126] 7 4 0.6 1 {} $flip
+
+    set x1 [expr {min([mirror $side 80], [mirror $side 131])}]
+    set x2 [expr {max([mirror $side 80], [mirror $side 131])}]
+    box ${x1}um 0um ${x2}um 50um
+    sg13g2::hvdeep_nwell_draw
+    set well($side) [list $x1 $x2]
+
+    # Tie of the isolating n-well to VRECT
+    set x [mirror $side 81.5]
+    rect m1 [expr {$x - 0.3}] 49.9 [expr {$x + 0.3}] 50.8
+    rect m2 [expr {$x - 0.3}] 50.2 [expr {$x + 0.3}] 50.8
+    rect m3 [expr {$x - 0.3}] 50.2 [expr {$x + 0.3}] 50.8
+    cut via1 $x 50.5
+    cut via2 $x 50.5
+    pin bridge VRECT $x 50.5
 }
 
-if {$param(XMSH,ng) % 2} { error "XMSH: ng $param(XMSH,ng) does not split between the sides" }
-foreach side {A B} upper {XMN3 XMN4} lower {XMN1 XMN2} replica {XMNRA XMNRB} {
-    set half [expr {$param(XMSH,ng) / 2}]
-    set nf [fingers $half 50]
-    set edge [bridge_parts XMSH $side [expr {$axis - 1.0}] [expr {$half / $nf}] $nf]
-    foreach net [list $lower $replica $upper] {
-        set nf [fingers $param($net,ng) 20]
-        set edge [bridge_parts $net $side $edge [expr {$param($net,ng) / $nf}] $nf]
-    }
-}
+mos XMN1 bridge sg13_hv_nmos 144 10 5 0.45 16
+mos XMN2 bridge sg13_hv_nmos 216 10 5 0.45 16 {} -1
+mos MSH_0 bridge sg13_hv_nmos $axis 10 10 0.45 50 XMSH
+mos MSH_1 bridge sg13_hv_nmos $axis 27 10 0.45 50 XMSH
 
 foreach name [array names info] { wire_mos $name }
-set next [channel bridge [expr {$row_y + $tallest + 4.0}]]
+set next [channel bridge 56.0]
 
 # -----------------------------------------------------------------------------
-# Bootstrap capacitors
+# Bootstrap and well capacitors
 # -----------------------------------------------------------------------------
-# CBA and CBB are equal square arrays of units near 30 um, in one
-# orientation on either side of the axis.
-set span [expr {sqrt($param(XCBA,w) * $param(XCBA,l))}]
-set count [expr {max(1, round($span / 30.0))}]
-set unit_w [expr {$param(XCBA,w) / $count}]
-set unit_l [expr {$param(XCBA,l) / $count}]
-set reach [expr {$count * ($unit_l + 1.8) / 2.0}]
-set y [expr {$next + $reach + 2.3}]
-cap XCBA caps [expr {$axis - $reach - 4.3}] $y $unit_w $unit_l $count $count
-cap XCBB caps [expr {$axis + $reach + 4.3}] $y $unit_w $unit_l $count $count
-set next [channel caps [expr {$y + $reach + 5.3}]]
+# CBA and CBB sit side by side in the same orientation, each with a well
+# capacitor on its outer side, so both see the same surroundings.
+set y [expr {$next + 50.0}]
+cap XCBA caps 128 $y 30 30 3 3
+cap XCBB caps 232 $y 30 30 3 3
+cap XCPA caps 41 $y 30 30 2 2
+cap XCPB caps 319 $y 30 30 2 2
+set next [channel caps [expr {$y + 53.0}]]
 
 # -----------------------------------------------------------------------------
 # High-resistance chains
@@ -395,13 +383,6 @@ set left -4.0
 set ports {LA LB VRECT VREF06 ILIM IBR VSS}
 foreach net [lsort [array names tracks]] {
     set spans $tracks($net)
-    # Inner nets carry their schematic names, which the extracted netlist
-    # keeps for the benches' probes
-    if {$net ni $ports} {
-        lassign [lindex $spans 0] row x1 x2 y half
-        box ${x1}um ${y}um ${x1}um ${y}um
-        label [string tolower $net] c metal3
-    }
     if {[llength $spans] == 1 && $net ni $ports} {
         lassign [lindex $spans 0] row x1 x2 y half
         rect m3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
@@ -426,10 +407,8 @@ foreach net [lsort [array names tracks]] {
         rect via4 [expr {$xt - $width / 2.0 + 0.05}] [expr {$low - 0.45}] [expr {$xt + $width / 2.0 - 0.05}] [expr {$high - 0.05}]
     }
     set trunk($net) $xt
-    # The 23 mA nets have their pins at the bridge channel, the first span
     if {$net in $ports} {
-        set at [expr {$net in $wide ? [lindex $ys 0] : [tcl::mathfunc::max {*}$ys]}]
-        box ${xt}um ${at}um ${xt}um ${at}um
+        box ${xt}um [expr {[tcl::mathfunc::max {*}$ys]}]um ${xt}um [expr {[tcl::mathfunc::max {*}$ys]}]um
         label $net c metal4
         port make
     }
@@ -453,10 +432,11 @@ gds write $root/build/layout/nartic_rect.gds
 # GDS layers that Magic does not write
 # -----------------------------------------------------------------------------
 # Magic writes rhigh without EXTBlock (111/0) and nSD (7/0), so both are added
-# over each segment's pSD.
+# over each segment's pSD. Its ThickGateOx on the top side of an isolating
+# ring comes out 10 nm under TGO.f, so that side is widened to 0.86 um.
 set fix {
 import sys, klayout.db as db
-path = sys.argv[1]
+path, wells = sys.argv[1], [float(v) for v in sys.argv[2:]]
 layout = db.Layout()
 layout.read(path)
 for cell in layout.each_cell():
@@ -464,7 +444,12 @@ for cell in layout.each_cell():
         psd = db.Region(cell.shapes(layout.layer(14, 0)))
         for layer in (7, 111):
             cell.shapes(layout.layer(layer, 0)).insert(psd)
+top = layout.cell("nartic_rect")
+for x1, x2, y in zip(wells[0::3], wells[1::3], wells[2::3]):
+    top.shapes(layout.layer(44, 0)).insert(db.DBox(x1 - 0.46, y - 0.4, x2 + 0.46, y + 0.46))
 layout.write(path)
 }
-exec $env(PYTHON_EXE) -c $fix $root/build/layout/nartic_rect.gds
+set sides {}
+foreach side {A B} { lappend sides {*}$well($side) 50.03 }
+exec $env(PYTHON_EXE) -c $fix $root/build/layout/nartic_rect.gds {*}$sides
 quit -noprompt

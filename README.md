@@ -3,7 +3,7 @@
 NARTIC is the 13.56 MHz analog front end of a batteryless ISO/IEC 18000-3
 sensor tag in IHP SG13G2. A gate cross-connected NMOS bridge rectifies the
 tuned tag coil onto a 1 nF storage capacitor (VRECT, 1.5 to 3.3 V). Its upper
-switches sit in the substrate and their gates are lifted by bootstrap
+switches sit in isolated p-wells and their gates are lifted by bootstrap
 capacitors, by a lift that follows a replica of the switch's threshold. A
 shunt limiter across the antenna attacks from the antenna's peak and holds
 its gate while the antenna is up to about 10% below its level, so that a 10%
@@ -31,14 +31,11 @@ trims the demodulator's comparator before any data leaves the chip.
 
 The table below gives each row of the specification with the worst figure at
 each corner from one whole sign-off run (`bash .ci/run` in a clean clone of
-commit 79303e0 with an empty HOME), with ask from `signoff sim` runs of
-RUNASK at each corner. Every figure comes from ngspice on the xschem
-schematics, which carry no wire loads, and no figure comes from a model. The
-rectifier core is drawn, DRC-clean, LVS-matched and extracted
-(`signoff run signoff/nartic_rect.toml`), but the benches still simulate its
-schematic, because the extracted core gave 47.0% instead of 57.4% in rect_eff
-at tt (design notes 1.30). A row that is not met is listed in
-`signoff/pending` with its reason.
+commit 3ed0376 with an empty HOME). Every figure comes from ngspice on the
+xschem schematics with estimated wire loads; the rectifier core is drawn
+(`layout/nartic_rect.tcl`, DRC-clean) but not yet extracted, and no figure
+comes from a model. A row that is not met is listed in `signoff/pending`
+with its reason.
 
 | Row | Limit | tt | slow | fast | Bench | State |
 |---|---|---|---|---|---|---|
@@ -110,7 +107,7 @@ misses without failing.
 |---|---|
 | `make -j3 weakest` | frame at 0.2 V with 20 uA at tt, slow and fast |
 | `make -j3 crossings` | the short benches at ss_hot, ff_cold and ff_hot_1v5 (`benches/crossings.toml`) |
-| `make layout` | draws the rectifier core (`layout/nartic_rect.tcl`) into `build/layout/nartic_rect.gds` and extracts it (`layout/nartic_rect_pex.tcl`) into `build/layout/nartic_rect_pex.spice`; `make all` includes it |
+| `make layout` | draws the rectifier core (`layout/nartic_rect.tcl`) into `build/layout/nartic_rect.gds`; `make all` includes it |
 
 The tools are those of the machine: ngspice 45 with OSDI and XSPICE
 (`d_cosim`), xschem, Verilator with ngspice's `vlnggen` script, the IHP SG13G2
