@@ -168,8 +168,7 @@ Each p-well is switched to its pin while the pin is below VRECT less a
 threshold, and to VRECT once the boosted gate lifts. Between the two the well
 floated and was pulled by the junction charge of the switch. CPA and CPB
 (5.4 pF, five times the well) tie each well to its pin, so it follows the pin
-where neither switch conducts. The isolated wells, their switches and CPA and
-CPB were later removed, and MN3 and MN4 sit in the substrate (note 1.29).
+where neither switch conducts.
 
 1.19 Lift too small for the isolated switches
 ---------------------------------------------
@@ -277,96 +276,68 @@ crest against 0.07 V below a DC level, so on the carrier the shunt reaches
 1.28 Drawn core
 ---------------
 layout/nartic_rect.tcl draws the core with the kit's Magic generators in six
-rows, each with a channel of Metal3 tracks above it, and takes every device
-size from the schematic's netlist. The isolated p-wells were dropped, with
-their well switches and well capacitors, so the upper switches MN3 and MN4
-and the replicas MNRA and MNRB sit in the substrate inside the closed guard
-ring with their bodies at VSS. The schematic also lost its estimated wire
-loads, because the benches now simulate the extracted core. In the bridge row
-a device of more than 20 fingers is drawn as equal parts side by side (the
-shunt as one 50-finger part on each side), since parts stacked in a column
-would share one set of risers. Side B mirrors side A about x = 180 um, and
-the bootstrap capacitors are 3 x 3 arrays of 30 um units side by side in one
-orientation.
+rows, each with a channel of Metal3 tracks above it, and side B of the bridge
+mirrors side A. The bootstrap capacitors are 3 x 3 arrays of 30 um units side
+by side in one orientation. The upper switches sit in two isolated p-wells,
+because PWA and PWB are separate nets switched in antiphase. The kit's
+KLayout deck finds no error (signoff run signoff/nartic_rect.toml). LVS does
+not pass: signoff reports the schematic's estimated wire loads as ideal
+elements, and with those taken out of a copy of the netlist it refuses the
+two isolbox instances as no device of the kit. With both kinds removed from
+a copy, Magic and netgen match the other 97 devices and the 7 ports. Magic
+cannot extract an isolbox either. Two places carry less metal than 23 mA
+needs at an assumed 1 mA per um (the MN1 and MN2 source risers, 9.6 um, and
+risers on Metal4 alone in the bridge channel), since the kit's current
+density table was not read here.
 
-The bridge nets LA, LB, VRECT and VSS carry 23 mA at peak. Their tracks in
-the bridge channel are 24 um of Metal3, their risers are doubled on Metal5 up
-to their own track, and their pins sit on the trunks at that track. At an
-assumed 1 mA per um (the kit's current density table was not read here) the
-MN1 and MN2 risers are still short, because a 16-finger device is only
-13.3 um wide. The following table gives the riser metal of each bridge device
-on Metal4 and Metal5 together.
+1.29 Substrate upper switches tried and not kept
+------------------------------------------------
+Because signoff refuses the isolbox in LVS and Magic cannot extract it (note
+1.28), the upper switches were tried in the substrate: ISA, ISB, the well
+switches MSA1 to MSB2 and CPA and CPB removed, and the bodies of MN3, MN4,
+MNRA and MNRB at VSS. At the top of a cycle the switch's source is VRECT and
+its threshold is about 0.42 V higher than with no body effect (0.94 against
+0.52 V for 10 uA in 400 um at tt). While LA is low its source is LA and the
+same lift turns it on backwards: in a copy of the tt run 14.2 uA went into
+the rail and 4.0 uA back out of it. A larger lift only adds to that leak
+(VLIFT forced to 0.5 and 0.6 V gave 51.2% and 17.8% at tt), and a gate drive
+switched near the peak was not tried, since moving about 0.5 pC of gate
+charge every cycle costs more than the drop it saves at 20 uA. Three sizes
+were tried, with these results.
 
-=============== =========== ============= ================ ============
-Device          Net         Risers        Width            Needed
-=============== =========== ============= ================ ============
-MN3 (MN4)       LA (LB)     24 x 1.2 um   57.6 um          23 um
-MN3 (MN4)       VRECT       20 x 1.2 um   48.0 um          23 um
-MSH, each side  LA, LB      13 x 1.2 um   31.2 um          11.5 um
-MN1 (MN2)       LA (LB)     5 x 1.2 um    12.0 um          23 um
-MN1 (MN2)       VSS         4 x 1.2 um    9.6 um           23 um
-=============== =========== ============= ================ ============
+=================== ============================================================
+Upper switches      Result
+=================== ============================================================
+400 um (as before)  rect_eff 55.4, 62.6 and 46.4% at tt, slow and fast (signoff sim)
+100 um              rect_eff 57.4, 63.8 and 49.0% (copies of the runs and signoff
+                    sim); the width sweep at fast gave 43.4, 49.0, 48.9, 48.5 and
+                    46.4% for 50 to 400 um; the step in rect_clamp drove the
+                    antenna to 3.34 V at slow
+200 um              whole run (.ci/run of 79303e0, schematic): rect_eff 57.2, 64.5
+                    and 48.6%; limiter ripple 21.2, 17.8 and 31.1 mV against 20;
+                    rail after the step down 2.23, 2.24 and 2.21 V against 2.5;
+                    frame at tt 2 faults (one DOUT edge missing, one extra) and
+                    at fast 8; ask at the strongest field reached a rail of only
+                    2.31, 2.36 and 2.24 V and missed 6 pauses' edges at slow
+=================== ============================================================
 
-layout/nartic_rect_pex.tcl extracts the GDS in Magic with capacitance only,
-drops coupling below 1 fF (97% of the wiring capacitance is kept) and merges
-parallel fingers, and the layout script labels every inner net with its
-schematic name so that the benches' probes still find it. signoff run
-signoff/nartic_rect.toml found no DRC error, matched 91 devices and 7 ports,
-accepted that netlist as an extraction of the cell (pex), and caught the
-planted fault open_boot_plate (tests/faults/open_boot_plate.patch, the top
-plates of CBB left unconnected) in lvs. The core takes 266,249 um2 against
-280,000. signoff/nartic.toml still simulates the schematic core, for the
-reason given in note 1.30.
+The larger drop of the substrate switches holds the rail in limiting near
+2.3 V instead of 2.8 V, which costs the rows above, and function_typical
+among them. The core therefore keeps its isolated p-wells, with LVS and
+extraction of the drawn core left open as a fault of the sign-off tool, until
+a switched gate drive is tried.
 
-1.29 Body effect returned with the substrate switches
------------------------------------------------------
-The isolated p-wells of note 1.9 were removed, because signoff refuses an
-isolbox in LVS, Magic cannot extract one, and its diodes stopped the solver
-(notes 1.28 and 4.6). With MN3 and MN4 in the substrate and every size kept,
-rect_eff gave 55.4% at tt, 62.6% at slow and 46.4% at fast (signoff sim, 2.0
-V into 20 uA). A sense source on MN3 in a copy of the tt run read 14.2 uA
-into the rail and 4.0 uA back out of it, averaged over the window. The lift
-that CBA holds is the same in both half-cycles. At the top the switch's
-source is VRECT, and its threshold is about 0.42 V higher than at zero
-source voltage (0.94 against 0.52 V for 10 uA in 400 um at tt). While LA is
-low the source is LA, there is no body effect, and the 400 um switch leaks
-back from the rail at 2 V of drain. A larger lift only adds to that leak: a
-VLIFT forced to 0.5 V gave 51.2% and 0.6 V gave 17.8% at tt. A gate drive
-switched near the peak was not tried, since it would move about 0.5 pC of
-gate charge for 0.45 V on the 400 um switch every cycle, which at 13.56 MHz
-costs more power than the 0.45 V of drop saves at 20 uA.
-
-The back leakage scales with the width and the forward drop only with its
-logarithm, so the upper switches are now 100 um at the same lift reference,
-and MNRA and MNRB are 1 um to keep the 1:100 replica for the demodulator.
-Copies of the fast run with the widths changed gave 43.4, 49.0, 48.9, 48.5
-and 46.4% for 50, 100, 150, 200 and 400 um, and 100 um with MDR and MDS at a
-quarter of their width (a lift 0.06 V higher) gave 47.6%. At tt 100 um gave
-57.4%, with 1.0 uA back per side, and signoff sim at slow gave 63.8%. The
-fast corner is still below 50%, and the 65% goal at tt is not met.
-
-The drop also lowers the rail in limiting. In rect_clamp at 4.0 V with no
-load the rail ends at 2.30 V at tt, 2.31 V at slow and 2.29 V at fast, with
-the antenna held near 3.1 V (whole run of the schematic). The step from a
-settled 0.4 V to 4.0 V drove the antenna to 3.34 V at slow against 3.3 V,
-for about one carrier cycle, since the rail now takes less of the step's
-charge through the bridge. That miss is listed in signoff/pending.
-
-1.30 Extracted core short of the schematic's efficiency
---------------------------------------------------------
-The first extracted netlist gave 37.2% in rect_eff at tt against 57.4% for
-the schematic, with the same solver settings. Magic had put each net's whole
-diffusion area and perimeter on one device (185 um2 and 1.3 mm of drain on
-MN4's merged instance), and the merge repeated it m times. With each
-transistor written as one multi-finger device, so that the kit's model draws
-the junctions as for the schematic, the extracted core gave 47.0%, and with
-every wiring capacitance taken out of that netlist 57.6% (copies of the
-signoff sim run at tt). Taking out only the coupling between LA and LB, only
-the coupling of the pins to inner nodes, or only the pins' capacitance to
-VSS and VRECT gave 44.9%, 41.3% and 45.5%, but the search also landed at a
-different output power in each (40 to 46 uW), so these figures do not yet
-separate the causes. Until the loss is found and the wiring mended,
-signoff/nartic.toml simulates the schematic core.
+The substrate version was also drawn and extracted. It matched its schematic
+(91 devices and 7 ports) in signoff run signoff/nartic_rect.toml with no DRC
+error, the planted open bootstrap plate was caught by lvs, and an own Magic
+extraction of the GDS, with parallel fingers merged into one multi-finger
+device and the inner nets labelled, was accepted as its extraction. Magic
+had first put each net's whole diffusion area on one device (185 um2 and
+1.3 mm of drain on one merged instance), which gave 37.2% in rect_eff at tt.
+Written as multi-finger devices with the kit's own junctions, the extracted
+200 um core gave 54.9, 60.9 and 46.4% at tt, slow and fast against 57.2,
+64.5 and 48.6% for its schematic (copies of the whole run's rect_eff runs
+with the extracted core in place).
 
 2 Regulator, bias and reset
 ===========================
@@ -645,19 +616,19 @@ bottom of the rail's range.
 The first 12 us of frame at tt (schematic, with the isolated wells) took 222 s
 with the kit's gear integration, 28,575 accepted and 13,083 rejected time
 points. Trapezoidal integration took 169 s, and trapezoidal with a charge
-tolerance (chgtol) of 0.1 pC and 1 pC took 103 s and 76 s. The truncation
-tolerance and the Newton iteration limit did not change a single time
-point, and device bypass made the run slower. On the extracted core the
-coupling capacitance filled the sparse matrix, and factoring took 121 of
-191 s, against 5.7 s with KLU. None of this was kept. In a whole run with
-trapezoidal integration, 1 pC and KLU, every ask case, frame at tt and slow,
-and one release_margin sample stopped with a time step too small, and KLU
-failed the operating point of every offset sample with each option set
-tried. Gear with 1 pC and the sparse solver still stopped ask (1.5 V, tt)
-at 2.5 us and frame (tt) at 21.9 us. The benches keep the kit's settings.
-A 2 ns maximum step in ask, tried once the isolated wells were gone, stopped
-the 1.5 V case at tt at 7.0 us in a whole run (.ci/run of 79303e0), so ask
-keeps its 1 ns step (note 4.7).
+tolerance (chgtol) of 0.1 pC and 1 pC took 103 s and 76 s, with 7,187 accepted
+and 1,583 rejected points at 1 pC. The truncation tolerance and the Newton
+iteration limit did not change a single time point, and device bypass made the
+run slower. On the extracted substrate core of note 1.29 the coupling
+capacitance filled the sparse matrix, and factoring took 121 of 191 s, against
+5.7 s with KLU. None of this was kept. In a whole run of the substrate core
+with trapezoidal integration, 1 pC and KLU, every ask case, frame at tt and
+slow, and one release_margin sample stopped with a time step too small, and
+KLU failed the operating point of every offset sample with each option set
+tried. Gear with 1 pC and the sparse solver still stopped ask (1.5 V, tt) at
+2.5 us and frame (tt) at 21.9 us. The benches keep the kit's settings. A 2 ns
+maximum step in ask, tried with the substrate core, stopped the 1.5 V case at
+tt at 7.0 us (.ci/run of 79303e0), so ask keeps its 1 ns step (note 4.7).
 
 5 Weakest field and crossings
 =============================
