@@ -617,7 +617,8 @@ The first 12 us of frame at tt (schematic, with the isolated wells) took 222 s
 with the kit's gear integration, 28,575 accepted and 13,083 rejected time
 points. Trapezoidal integration took 169 s, and trapezoidal with a charge
 tolerance (chgtol) of 0.1 pC and 1 pC took 103 s and 76 s, with 7,187 accepted
-and 1,583 rejected points at 1 pC. The truncation tolerance and the Newton
+and 1,583 rejected points at 1 pC, though the whole frame at 1 pC stopped
+at 14.6 us with a time step too small on an isolbox diode. The truncation tolerance and the Newton
 iteration limit did not change a single time point, and device bypass made the
 run slower. On the extracted substrate core of note 1.29 the coupling
 capacitance filled the sparse matrix, and factoring took 121 of 191 s, against

@@ -195,7 +195,7 @@ landing. Results come from the schematic and name the run that gave them.
      - serious
      - block benches where a row does not name the whole chip (onset without the control half, ask without the regulator), settled starts, fast offset ramps, one-transient efficiency search, longest benches listed first
      - the CPU table of README.md, from one whole run
-     - not met: the README gives each bench's run time from one whole run of 3ed0376, 87 minutes and about 31,000 seconds, with frame and ask at about 19,000; listed as ci_cpu_budget
+     - not met: the README gives each bench's run time from one whole run of 3ed0376, 87 minutes and about 31,000 seconds, with frame and ask at about 19,000; listed as ci_cpu_budget; faster solver settings were tried and stopped runs (design notes 4.9)
    * - 3.4
      - ask never reached 1.5 V: at tt the weakest field held 3.22 V; at slow and fast the rail ended at 1.29 to 1.32 V
      - serious
@@ -231,7 +231,7 @@ landing. Results come from the schematic and name the run that gave them.
      - serious
      - isolated p-wells remove the body effect; the lift follows a replica of the switch's threshold at its source potential
      - rect_eff, which prints the lift reached
-     - rect_eff gives 66.1% (tt), 74.5% (slow) and 55.1% (fast) with a lift of 0.43, 0.55 and 0.29 V; the comparison with the lift off (benches/dev/rect_eff_nolift.sp) was not rerun for this landing
+     - rect_eff gives 66.1% (tt), 74.5% (slow) and 55.1% (fast) with a lift of 0.43, 0.55 and 0.29 V; the comparison with the lift off (benches/dev/rect_eff_nolift.sp) was not rerun for this landing; switches in the substrate, tried so that the drawn core could pass LVS, gave 57.2, 64.5 and 48.6% at 200 um and lost function_typical (design notes 1.29)
 
 4 Review of the revised plan
 ============================
