@@ -35,7 +35,10 @@ commit 3ed0376 with an empty HOME). Every figure comes from ngspice on the
 xschem schematics with estimated wire loads; the rectifier core is drawn
 (`layout/nartic_rect.tcl`, DRC-clean) but not yet extracted, and no figure
 comes from a model. A row that is not met is listed in `signoff/pending`
-with its reason.
+with its reason. Upper switches in the substrate, which would let the drawn
+core pass LVS and extraction, were tried at three widths and lost
+function_typical, rail_after_falling_step and limiter_stability (design
+notes 1.29), so the core keeps its isolated p-wells.
 
 | Row | Limit | tt | slow | fast | Bench | State |
 |---|---|---|---|---|---|---|
