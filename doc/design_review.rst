@@ -195,7 +195,7 @@ landing. Results come from the schematic and name the run that gave them.
      - serious
      - block benches where a row does not name the whole chip (onset without the control half, ask without the regulator), settled starts, fast offset ramps, one-transient efficiency search, longest benches listed first
      - the CPU table of README.md, from one whole run
-     - not met: the README gives each bench's run time from one whole run of 3ed0376, 87 minutes and about 31,000 seconds, with frame and ask at about 19,000; listed as ci_cpu_budget; faster solver settings were tried and stopped runs (design notes 4.9)
+     - not met: the README gives each bench's run time from one whole run of 6aed721, 72 minutes and 24,500 CPU-seconds, with frame and ask at about 15,400; listed as ci_cpu_budget; faster solver settings were tried and stopped runs (design notes 4.9)
    * - 3.4
      - ask never reached 1.5 V: at tt the weakest field held 3.22 V; at slow and fast the rail ended at 1.29 to 1.32 V
      - serious

@@ -31,7 +31,8 @@ trims the demodulator's comparator before any data leaves the chip.
 
 The table below gives each row of the specification with the worst figure at
 each corner from one whole sign-off run (`bash .ci/run` in a clean clone of
-commit 3ed0376 with an empty HOME). Every figure comes from ngspice on the
+commit 3ed0376 with an empty HOME). A whole run of 6aed721, whose benches and
+cells are the same, gave the same figures. Every figure comes from ngspice on the
 xschem schematics with estimated wire loads; the rectifier core is drawn
 (`layout/nartic_rect.tcl`, DRC-clean) but not yet extracted, and no figure
 comes from a model. A row that is not met is listed in `signoff/pending`
@@ -128,41 +129,38 @@ While designing, one bench runs at one corner with
 Each bench is a plain ngspice deck in `benches/`, listed in
 `signoff/nartic.toml` with the longest runs first. The following table gives
 each bench's runs and the sum of their wall times in one whole sign-off run
-(`bash .ci/run` in a clean clone of 3ed0376, eight runs at a time on 8
-cores), beside the budget of the plan. For its first 25 minutes that run
-shared the machine with four other simulations, so these times overstate
-the CPU time, most of all for ask, rect_clamp, offset and quiescent, which
-ran then.
+(`bash .ci/run` in a clean clone of 6aed721, eight runs at a time on 8 cores
+with nothing else running), beside the budget of the plan. The run took 72
+minutes, and ngspice used 408 CPU-minutes (24,500 seconds), which matches
+the table's total.
 
 | Bench | Runs | Seconds, all runs | Budget of the plan |
 |---|---|---|---|
-| frame | 3 | 10,011 | 3,000 |
-| ask | 6 | 9,199 | 3,000 |
-| rect_clamp | 15 | 4,642 | 1,500 |
-| offset | 60 | 1,842 | 1,500 |
-| onset | 6 | 1,744 | 600 |
-| quiescent | 1 | 891 | 200 |
-| rect_eff | 3 | 853 | 400 |
-| modulation | 6 | 730 | in "the rest", 800 |
-| rect_step | 3 | 694 | in "the rest", 800 |
-| release_margin | 60 | 199 | in "the rest", 800 |
-| ldo_reg | 3 | 130 | in "the rest", 800 |
-| knee | 60 | 85 | in "the rest", 800 |
-| brownout | 3 | 59 | in "the rest", 800 |
-| por_trip | 3 | 50 | in "the rest", 800 |
-| ldo_loop | 6 | 16 | in "the rest", 800 |
-| bias_start | 3 | 6 | in "the rest", 800 |
-| total | | 31,152 | 12,000 with model and logic |
+| frame | 3 | 8,184 | 3,000 |
+| ask | 6 | 7,212 | 3,000 |
+| rect_clamp | 15 | 3,694 | 1,500 |
+| onset | 6 | 1,517 | 600 |
+| offset | 60 | 1,173 | 1,500 |
+| modulation | 6 | 701 | in "the rest", 800 |
+| rect_step | 3 | 617 | in "the rest", 800 |
+| quiescent | 1 | 528 | 200 |
+| rect_eff | 3 | 497 | 400 |
+| release_margin | 60 | 169 | in "the rest", 800 |
+| ldo_reg | 3 | 74 | in "the rest", 800 |
+| knee | 60 | 73 | in "the rest", 800 |
+| brownout | 3 | 50 | in "the rest", 800 |
+| por_trip | 3 | 41 | in "the rest", 800 |
+| ldo_loop | 6 | 9 | in "the rest", 800 |
+| bias_start | 3 | 4 | in "the rest", 800 |
+| total | | 24,543 | 12,000 with model and logic |
 
-The whole run took 87 minutes on 8 cores; frame at slow alone took 77
-minutes. The plan's budget is 12,000 CPU-seconds and 30 minutes on 8 cores
-for a whole run; this run is far over it, and the miss is listed in
-`signoff/pending` (ci_cpu_budget). A whole-chip transient needs about 2,000
-accepted time points a simulated microsecond, each with about three Newton
-iterations, and nine tenths of the time goes to loading the device models.
-Trapezoidal integration took 20% less time than gear in a 4 us trial of ask,
-and neither the truncation tolerance nor the maximum step changed the count.
-
+frame at slow alone took most of the run's length. The plan's budget is
+12,000 CPU-seconds and 30 minutes on 8 cores for a whole run; this run is
+twice over it, and the miss is listed in `signoff/pending` (ci_cpu_budget).
+A whole-chip transient needs about 2,000 accepted time points a simulated
+microsecond, each with about three Newton iterations, and nine tenths of
+the time goes to loading the device models. Faster solver settings were
+tried and stopped runs (design notes 4.9).
 The decks in `benches/dev/` were used only while designing and are not part
 of sign-off. Each includes the fixtures as a bench in `benches/` does and
 runs with the kit's corner libraries placed before it, as in a run.sp that
