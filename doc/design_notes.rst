@@ -318,7 +318,7 @@ Upper switches      Result
                     rail after the step down 2.23, 2.24 and 2.21 V against 2.5;
                     frame at tt 2 faults (one DOUT edge missing, one extra) and
                     at fast 8; ask at the strongest field reached a rail of only
-                    2.31, 2.36 and 2.24 V and missed 6 pauses' edges at slow
+                    2.31, 2.36 and 2.24 V and gave 6 edge errors at slow
 =================== ============================================================
 
 The larger drop of the substrate switches holds the rail in limiting near
@@ -617,19 +617,20 @@ The first 12 us of frame at tt (schematic, with the isolated wells) took 222 s
 with the kit's gear integration, 28,575 accepted and 13,083 rejected time
 points. Trapezoidal integration took 169 s, and trapezoidal with a charge
 tolerance (chgtol) of 0.1 pC and 1 pC took 103 s and 76 s, with 7,187 accepted
-and 1,583 rejected points at 1 pC, though the whole frame at 1 pC stopped
-at 14.6 us with a time step too small on an isolbox diode. The truncation tolerance and the Newton
-iteration limit did not change a single time point, and device bypass made the
-run slower. On the extracted substrate core of note 1.29 the coupling
-capacitance filled the sparse matrix, and factoring took 121 of 191 s, against
-5.7 s with KLU. None of this was kept. In a whole run of the substrate core
-with trapezoidal integration, 1 pC and KLU, every ask case, frame at tt and
-slow, and one release_margin sample stopped with a time step too small, and
-KLU failed the operating point of every offset sample with each option set
-tried. Gear with 1 pC and the sparse solver still stopped ask (1.5 V, tt) at
-2.5 us and frame (tt) at 21.9 us. The benches keep the kit's settings. A 2 ns
-maximum step in ask, tried with the substrate core, stopped the 1.5 V case at
-tt at 7.0 us (.ci/run of 79303e0), so ask keeps its 1 ns step (note 4.7).
+and 1,583 rejected points at 1 pC, though the whole frame at 1 pC stopped at
+14.6 us with a time step too small on an isolbox diode. The truncation
+tolerance and the Newton iteration limit did not change a single time point,
+and device bypass made the run slower. On the extracted substrate core of note
+1.29 the coupling capacitance filled the sparse matrix, and factoring took 121
+of 191 s, against 5.7 s with KLU. None of this was kept. In a whole run of the
+substrate core with trapezoidal integration, 1 pC and KLU, every ask case,
+frame at tt and slow, and one release_margin sample stopped with a time step
+too small, and KLU failed the operating point of every offset sample with each
+option set tried. Gear with 1 pC and the sparse solver still stopped ask (1.5
+V, tt) at 2.5 us and frame (tt) at 21.9 us. The benches keep the kit's
+settings. A 2 ns maximum step in ask, tried with the substrate core, stopped
+the 1.5 V case at tt at 7.0 us (.ci/run of 79303e0), so ask keeps its 1 ns
+step (note 4.7).
 
 5 Weakest field and crossings
 =============================

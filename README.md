@@ -32,14 +32,14 @@ trims the demodulator's comparator before any data leaves the chip.
 The table below gives each row of the specification with the worst figure at
 each corner from one whole sign-off run (`bash .ci/run` in a clean clone of
 commit 3ed0376 with an empty HOME). A whole run of 6aed721, whose benches and
-cells are the same, gave the same figures. Every figure comes from ngspice on the
-xschem schematics with estimated wire loads; the rectifier core is drawn
+cells are the same, gave the same figures. Every figure comes from ngspice on
+the xschem schematics with estimated wire loads; the rectifier core is drawn
 (`layout/nartic_rect.tcl`, DRC-clean) but not yet extracted, and no figure
-comes from a model. A row that is not met is listed in `signoff/pending`
-with its reason. Upper switches in the substrate, which would let the drawn
-core pass LVS and extraction, were tried at three widths and lost
-function_typical, rail_after_falling_step and limiter_stability (design
-notes 1.29), so the core keeps its isolated p-wells.
+comes from a model. A row that is not met is listed in `signoff/pending` with
+its reason. Upper switches in the substrate, which would let the drawn core
+pass LVS and extraction, were tried at three widths and lost function_typical,
+rail_after_falling_step and limiter_stability (design notes 1.29), so the core
+keeps its isolated p-wells.
 
 | Row | Limit | tt | slow | fast | Bench | State |
 |---|---|---|---|---|---|---|
@@ -161,6 +161,7 @@ A whole-chip transient needs about 2,000 accepted time points a simulated
 microsecond, each with about three Newton iterations, and nine tenths of
 the time goes to loading the device models. Faster solver settings were
 tried and stopped runs (design notes 4.9).
+
 The decks in `benches/dev/` were used only while designing and are not part
 of sign-off. Each includes the fixtures as a bench in `benches/` does and
 runs with the kit's corner libraries placed before it, as in a run.sp that
