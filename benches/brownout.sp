@@ -39,8 +39,9 @@ Rload20 vdd20 0 60k
 
 * With the rail behind 100 ohm the time step stalled on a few bias start-up
 * edges at the default charge tolerance (5 of 30 start timings), so it is
-* tightened here, and reltol is eased to 2e-4 to hold the CPU time.
-.option chgtol=1e-15 reltol=2e-4
+* tightened here. The bench keeps the project's reltol of 1e-4, since at 2e-4
+* it stalled there again at tt with the regulator's nulling resistor.
+.option chgtol=1e-15
 
 .control
 set num_threads=1

@@ -15,9 +15,12 @@
 VENV   ENV 0 PWL(0 0 0.1u 0 0.15u 1)
 XRDR   LA LB ENV reader vind={vind}
 
-* the field half on its own rail, so that nothing it rectifies reaches the control half
+* The field half sits on its own rail, so that nothing it rectifies reaches
+* the control half. Every rail rises from zero with VRAIL, because with the
+* field halves powered at time zero the operating point failed on the
+* isolated wells' diodes whenever the control half's matrix changed.
 XRF    LA LB VRF VREF06 0 ILIM IBR 0 nartic_rf
-VRF    VRF 0 {vrect}
+VRF    VRF 0 PWL(0 0 0.1u {vrect})
 
 * control half on the measured rail, VDD12 unloaded, its antenna pins sensed
 VSLA   LA LAC 0
@@ -32,7 +35,7 @@ CCDN   CALDONE 0 20f
 
 * a second field half with no field, for its own bias branches
 XRF0   LC LD VR0 VREF06 0 ILIM0 VR0 0 nartic_rf
-VR0    VR0 0 {vrect}
+VR0    VR0 0 PWL(0 0 0.1u {vrect})
 RLC    LC 0 100meg
 RLD    LD 0 100meg
 XIL0   ILIM0 ILIM0 VR0 VR0 sg13_hv_pmos w=2u l=2u ng=1
@@ -42,13 +45,16 @@ XIL0   ILIM0 ILIM0 VR0 VR0 sg13_hv_pmos w=2u l=2u ng=1
 .control
 set num_threads=1
 save i(vrail) i(vr0) i(vsla) i(vslb) v(caldone) v(rstn) v(vdd12) v(clk) v(la)
-tran 2n 24u 0 2n
+tran 2n 32u 0 2n
+
+* The window opens about 7 us after CALDONE, once the regulator has
+* recharged VDD12 from the load step that the end of calibration makes.
 meas tran rstn_up when v(rstn)=0.6 rise=1
-meas tran vdd12_end avg v(vdd12) from=22u to=24u
-meas tran ictl avg i(vrail) from=22u to=24u
-meas tran irf avg i(vr0) from=22u to=24u
+meas tran vdd12_end avg v(vdd12) from=28u to=32u
+meas tran ictl avg i(vrail) from=28u to=32u
+meas tran irf avg i(vr0) from=28u to=32u
 let isum = i(vsla) + i(vslb)
-meas tran iant avg isum from=22u to=24u
+meas tran iant avg isum from=28u to=32u
 meas tran tcal when v(caldone)=0.6 rise=1
 let iq_ua = -1e6 * (ictl + irf)
 let ictl_ua = -1e6 * ictl

@@ -25,7 +25,12 @@ T {4 units, 200 nA at balance} 1240 440 0 0 0.2 0.2 {}
 T {pmos diode} 1440 440 0 0 0.2 0.2 {}
 T {x2 mirror, 400 nA into X2} 40 740 0 0 0.2 0.2 {}
 T {4 NB units, X2 sink} 240 740 0 0 0.2 0.2 {}
-T {inner Miller across the pass device, 0.79 pF} 440 740 0 0 0.2 0.2 {}
+T {inner Miller across the pass device, 5 pF} 440 740 0 0 0.2 0.2 {}
+T {400 kohm, zero with C3 near 80 kHz} 640 740 0 0 0.2 0.2 {}
+T {shorts RZ in start mode} 840 740 0 0 0.2 0.2 {}
+T {shorts RZ in start mode} 1040 740 0 0 0.2 0.2 {}
+T {holds Z3 at VRECT until BOK} 1240 740 0 0 0.2 0.2 {}
+T {RZ puts a zero under the pass device's pole, which sits near 43 kHz at no load on 100 pF, so the Miller loop through C2 crosses over on one integrator at every load. The start current through C3 would leave half a volt across RZ and kick X2 at the release, so RZ is shorted in start mode, and Z3 starts from VRECT with X2.} 0 860 0 0 0.2 0.2 {}
 T {pass device, hold and load} 0 1000 0 0 0.25 0.25 {}
 T {pass, 40 mV dropout at 20 uA} 40 1140 0 0 0.2 0.2 {}
 T {holds the pass gate at VRECT until BOK} 240 1140 0 0 0.2 0.2 {}
@@ -45,7 +50,11 @@ T {K diode} 440 2040 0 0 0.2 0.2 {}
 T {copies K and beats the pull-up of G on a fast rise} 640 2040 0 0 0.2 0.2 {}
 T {PB unit, releases G within 1 us} 840 2040 0 0 0.2 0.2 {}
 T {holds the pass gate at VRECT} 1040 2040 0 0 0.2 0.2 {}
-T {A rail rising faster than about 1 V/us, as at the end of a brown-out, holds the pass gate at VRECT, because the loop cannot follow such a step.} 0 2160 0 0 0.2 0.2 {}
+T {rail slope diode} 1240 2040 0 0 0.2 0.2 {}
+T {0.6 pF, takes the rail slope through MF1} 1440 2040 0 0 0.2 0.2 {}
+T {5 x MF1, 3 of the 5 pF of C3 into X2} 1640 2040 0 0 0.2 0.2 {}
+T {5 nA bleed, 25 nA into X2 at rest} 1840 2040 0 0 0.2 0.2 {}
+T {A rail rising faster than about 1 V/us, as at the end of a brown-out, holds the pass gate at VRECT, because the loop cannot follow such a step. On a slower rise X2 must follow VRECT against C3, and MF2 supplies most of that current, so the second stage does not lag and the pass device does not overdrive VDD12.} 0 2160 0 0 0.2 0.2 {}
 T {start comparator} 0 2400 0 0 0.25 0.25 {}
 T {tail, 2 PB units, 200 nA} 40 2540 0 0 0.2 0.2 {}
 T {small pair, speed over offset} 240 2540 0 0 0.2 0.2 {}
@@ -76,7 +85,7 @@ T {connects M45} 240 3640 0 0 0.2 0.2 {}
 T {DG low in start mode} 440 3640 0 0 0.2 0.2 {}
 T {PB unit, DG rises in about 1 us} 640 3640 0 0 0.2 0.2 {}
 T {54 fF on DG} 840 3640 0 0 0.2 0.2 {}
-T {4 x Q, start sink on X2} 1040 3640 0 0 0.2 0.2 {}
+T {16 x Q, start sink on X2 and the start current of C3} 1040 3640 0 0 0.2 0.2 {}
 T {start switch} 1240 3640 0 0 0.2 0.2 {}
 T {Q diode} 1440 3640 0 0 0.2 0.2 {}
 T {400 nA into Q} 40 3940 0 0 0.2 0.2 {}
@@ -167,9 +176,27 @@ C {lab_pin.sym} 220 770 0 0 {name=p56 lab=X2}
 C {lab_pin.sym} 220 830 0 0 {name=p57 lab=VSS}
 C {lab_pin.sym} 180 800 0 0 {name=p58 lab=NB}
 C {lab_pin.sym} 220 800 0 0 {name=p59 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 400 800 0 0 {name=C3 model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 800 0 0 {name=C3 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 770 0 0 {name=p60 lab=VDD12}
-C {lab_pin.sym} 400 830 0 0 {name=p61 lab=X2}
+C {lab_pin.sym} 400 830 0 0 {name=p61 lab=Z3}
+C {sg13g2_pr/rhigh.sym} 600 800 0 0 {name=RZ w=0.5e-6 l=147e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 770 0 0 {name=p336 lab=Z3}
+C {lab_pin.sym} 600 830 0 0 {name=p337 lab=X2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 800 0 0 {name=MZN l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 770 0 0 {name=p338 lab=Z3}
+C {lab_pin.sym} 820 830 0 0 {name=p339 lab=X2}
+C {lab_pin.sym} 780 800 0 0 {name=p340 lab=START}
+C {lab_pin.sym} 820 800 0 0 {name=p341 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 800 0 0 {name=MZP l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 830 0 0 {name=p342 lab=Z3}
+C {lab_pin.sym} 1020 770 0 0 {name=p343 lab=X2}
+C {lab_pin.sym} 980 800 0 0 {name=p344 lab=STARTB}
+C {lab_pin.sym} 1020 800 0 0 {name=p345 lab=VRECT}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 800 0 0 {name=MZB l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 830 0 0 {name=p346 lab=Z3}
+C {lab_pin.sym} 1220 770 0 0 {name=p347 lab=VRECT}
+C {lab_pin.sym} 1180 800 0 0 {name=p348 lab=BOK}
+C {lab_pin.sym} 1220 800 0 0 {name=p349 lab=VRECT}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=M10 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 0 {name=p62 lab=VDD12}
 C {lab_pin.sym} 20 1170 0 0 {name=p63 lab=VRECT}
@@ -241,6 +268,24 @@ C {lab_pin.sym} 1020 2130 0 0 {name=p114 lab=X2}
 C {lab_pin.sym} 1020 2070 0 0 {name=p115 lab=VRECT}
 C {lab_pin.sym} 980 2100 0 0 {name=p116 lab=G}
 C {lab_pin.sym} 1020 2100 0 0 {name=p117 lab=VRECT}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2100 0 0 {name=MF1 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2130 0 0 {name=p350 lab=F}
+C {lab_pin.sym} 1220 2070 0 0 {name=p351 lab=VRECT}
+C {lab_pin.sym} 1180 2100 0 0 {name=p352 lab=F}
+C {lab_pin.sym} 1220 2100 0 0 {name=p353 lab=VRECT}
+C {sg13g2_pr/cap_cmim.sym} 1400 2100 0 0 {name=CF model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 2070 0 0 {name=p354 lab=F}
+C {lab_pin.sym} 1400 2130 0 0 {name=p355 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 2100 0 0 {name=MF2 l=1u w=1u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 2130 0 0 {name=p356 lab=X2}
+C {lab_pin.sym} 1620 2070 0 0 {name=p357 lab=VRECT}
+C {lab_pin.sym} 1580 2100 0 0 {name=p358 lab=F}
+C {lab_pin.sym} 1620 2100 0 0 {name=p359 lab=VRECT}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 2100 0 0 {name=MF3 l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 2070 0 0 {name=p360 lab=F}
+C {lab_pin.sym} 1820 2130 0 0 {name=p361 lab=VSS}
+C {lab_pin.sym} 1780 2100 0 0 {name=p362 lab=NB}
+C {lab_pin.sym} 1820 2100 0 0 {name=p363 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2600 0 0 {name=M23 l=4u w=2u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2630 0 0 {name=p118 lab=STAIL}
 C {lab_pin.sym} 20 2570 0 0 {name=p119 lab=VRECT}
@@ -374,7 +419,7 @@ C {lab_pin.sym} 620 3700 0 0 {name=p221 lab=VRECT}
 C {sg13g2_pr/cap_cmim.sym} 800 3700 0 0 {name=C6 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 3670 0 0 {name=p222 lab=DG}
 C {lab_pin.sym} 800 3730 0 0 {name=p223 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 3700 0 0 {name=M49 l=4u w=1u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 3700 0 0 {name=M49 l=4u w=1u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 3670 0 0 {name=p224 lab=X2}
 C {lab_pin.sym} 1020 3730 0 0 {name=p225 lab=SN1}
 C {lab_pin.sym} 980 3700 0 0 {name=p226 lab=Q}
@@ -530,3 +575,9 @@ C {lab_pin.sym} 2600 5030 0 0 {name=p333 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2800 5000 0 0 {name=C38 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 2800 4970 0 0 {name=p334 lab=TM}
 C {lab_pin.sym} 2800 5030 0 0 {name=p335 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3000 5000 0 0 {name=C39 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3000 4970 0 0 {name=p364 lab=Z3}
+C {lab_pin.sym} 3000 5030 0 0 {name=p365 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3200 5000 0 0 {name=C40 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3200 4970 0 0 {name=p366 lab=F}
+C {lab_pin.sym} 3200 5030 0 0 {name=p367 lab=VSS}

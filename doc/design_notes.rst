@@ -423,6 +423,60 @@ capacitor on FL, charged by its long PMOS, now holds the release for 5 to
 7.3 and 5.5 us at slow, tt and fast, against a last release at 7.3, 5.4 and
 3.2 us before.
 
+2.9 Miller loop rang near 0.5 MHz
+---------------------------------
+ldo_loop read the loop at FB with its stimulus on the reference side, which
+opens only the path through the input pair. The loop that C2 closes around
+the second stage and the pass device stayed closed, and the bench gave 88 deg
+at a 9 kHz crossover. Opened at the gate of XM6, which every loop of the
+regulator passes, the loop crossed over at 0.21 to 0.59 MHz with 4.4 to 30.9
+deg over the corners, both rails and 0, 1 and 20 uA (ldo_loop as it is now,
+on the first netlist, signoff sim), and VDD12 rang at 0.5 MHz with a damping
+ratio of 0.02 to 0.04 after a 1 to 20 uA step (benches/dev/ldo_step_dev.sp,
+tt and fast). Above the pass device's pole, near 43 kHz at no load and 250
+kHz at 20 uA on 100 pF, the second stage and the pass device act as two
+integrators in that loop.
+
+A 7 pF C3 alone gave 22 deg. A second stage at 100 nA with 5 to 7 pF gave 45
+to 52 deg, but ldo_reg then took 39 us to start and peaked at 1.53 V at tt,
+because a loop that slow cannot make X2 follow a rising rail against C3. C3
+is now 5 pF behind RZ, 400 kohm of rhigh, whose zero near 80 kHz sits under
+the pass device's pole, so the loop crosses over on one integrator. The start
+path had to follow it:
+
+* The start current of C3 left about 0.5 V across RZ, which X2 lost at the
+  release, so with 20 uA at 1.5 V VDD12 fell to 1.05 V and the start took
+  6.6 us at tt. MZN and MZP short RZ in start mode. MZB holds Z3 at VRECT
+  with X2 until BOK, without which a start after a 0.3 us ramp to 3.3 V
+  peaked at 1.315 V at slow.
+* M49 sinks 16 instead of 4 times Q. At 4 the servo's droop held the start
+  slope near 0.13 V/us against the current of C3.
+* A rail still rising after the release (the 10 us ramp to 3.3 V) needs C3
+  times its slope from the second stage, and the pass device overdrove VDD12
+  to 1.33 V at fast. MF1 senses the slope on 0.6 pF, and MF2 feeds five times
+  that current into X2.
+
+ldo_loop now gives 59.0 to 83.8 deg at crossovers of 105 to 947 kHz, and
+ldo_reg a start within 3.4 to 6.0 us of BOK and a peak of at most 1.274 V
+(signoff sim, tt, slow and fast). After a 1 to 20 uA step VDD12 dips by 66
+mV at tt and 85 mV at fast and returns without ringing (ldo_step_dev).
+
+ldo_loop's nodesets no longer reached the regulating state with RZ and MF1 in
+place: the operating point fell back to a short transient and left VDD12
+decaying. The bench now takes its operating point from a 150 us power-up and
+fails unless VDD12 lies in its band with START low. The new netlist also
+moved two benches onto solver failures that had nothing to do with the
+regulator's function. brownout stopped with a time step too small at the bias
+start-up, at tt and then at fast, and runs at the project's reltol of 1e-4
+again. quiescent lost its operating point on the isolated wells' diodes of
+the two field halves, powered at time zero, and now ramps every rail from
+zero. It then read 9.18 uA at tt against 6.92 uA before, because its window,
+1.5 to 3.5 us after CALDONE, caught the regulator recharging VDD12 after the
+load step there, where the first regulator had been in the falling half of
+its ring. From 28 to 40 us the control half draws 5.54 to 5.63 uA with
+either regulator (the bench run to 40 us by hand), so the window now runs
+from 28 to 32 us, and quiescent gives 6.67 uA (signoff sim, tt).
+
 3 Demodulator and clock
 =======================
 
@@ -703,12 +757,12 @@ Figure                     Row limit    ss_hot     ff_cold    ff_hot_1v5
 ========================== ============ ========== ========== ============
 bias_start.start_us        <= 5 us      0.648      1.221      0.857
 bias_start.startup_na      <= 5 nA      0.0011     0.00002    0.0066
-ldo_loop.phase_margin_deg  >= 45 deg    86.98      89.28      88.85
-ldo_reg.vout_min_v         >= 1.14 V    1.194      1.196      1.195
-ldo_reg.vout_max_v         <= 1.26 V    1.198      1.201      1.200
-ldo_reg.vout_peak_v        <= 1.32 V    1.313      1.276      1.300
-ldo_reg.start_us           <= 10 us     3.17       5.48       7.38
-ldo_reg.ldo_iq_ua          <= 4 uA      3.66       2.48       2.85
+ldo_loop.phase_margin_deg  >= 45 deg    61.58      57.49      70.25
+ldo_reg.vout_min_v         >= 1.14 V    1.192      1.193      1.191
+ldo_reg.vout_max_v         <= 1.26 V    1.201      1.204      1.205
+ldo_reg.vout_peak_v        <= 1.32 V    1.291      1.244      1.271
+ldo_reg.start_us           <= 10 us     3.37       5.96       5.60
+ldo_reg.ldo_iq_ua          <= 4 uA      3.65       2.47       2.83
 por_trip.fall_v            >= 1.10 V    1.228      1.216      1.225
 knee.clamp_v, 3 samples    <= 3.3 V     2.808      2.776      2.787
 rect_eff.efficiency_pct    >= 50 %      58.3       70.6       67.1
@@ -728,17 +782,16 @@ only the stretch goal of 65% (58.3%). modulation held VRECT at 1.74 V at
 ss_hot and at only 1.21 and 1.22 V at ff_cold and ff_hot_1v5, below the
 VRECT range, with no CLK edge missing.
 
-Four results of the mismatch samples fail. The first and the last left
-figures unprinted and made their targets exit non-zero, and the other two
-are misses outside the rows, which judge the nominal run alone:
+ldo_reg, por_trip and ldo_loop were run again by the same commands after the
+regulator's Miller loop was mended (design notes 2.9), and their rows above
+come from those runs. Two results of the mismatch samples fail. Both left
+figures unprinted and made their targets exit non-zero:
 
-* por_trip at ff_cold and at ff_hot_1v5: in sample 2, RSTN with 20 uA never
-  falls on the slow falling rail, so fall_v is not printed and reset is
-  never asserted.
-* por_trip at ss_hot: one sample asserts reset at 0.905 V against the
-  1.10 V of reset_falling_rail.
-* ldo_reg at ff_cold: one sample takes 11.39 us from BOK to VDD12 valid
-  against the 10 us of vdd12_start_time.
+* por_trip at ff_cold: sample 2 stopped with a time step too small on node
+  VREF0 at 107 us, as the rail falls. Before the mend the same sample ran
+  through and RSTN with 20 uA never fell, and one sample at ss_hot asserted
+  reset at 0.905 V; neither shows now, and one sample at ff_cold that took
+  11.39 us to start now takes at most 6.06 us.
 * rect_eff at ss_hot (first form): 2 of 3 samples stopped with a time step too
   small on node LA at 2.5 ps. At ff_cold its samples gave -745% to -5.7%,
   so the field search does not hold under mismatch, and rect_eff now runs

@@ -63,7 +63,7 @@ otherwise, and name the bench and corner that gave them.
      - serious
      - nested Miller compensation, 1.5 uA minimum internal load
      - ldo_loop at 0, 1 and 20 uA, 1.5 and 3.3 V
-     - met: 87.2 to 87.5 deg at every corner (ldo_loop)
+     - met: at least 59.0 deg with the loop opened at the second stage's input, every loop of the regulator closed through it (ldo_loop, signoff sim, tt, slow and fast)
    * - 1.8
      - VDD12 overshoot at onset: the unbiased amplifier leaves the pass gate low, and VDD12 follows VRECT towards 3 V
      - serious
@@ -207,7 +207,7 @@ landing. Results come from the schematic and name the run that gave them.
      - serious
      - a start mode that runs the pass device as a slope-servoed mirror and hands over at 1.18 V; up to 4 uA for the regulator
      - ldo_reg (vdd12_start_time, regulator_supply_current), frame (ready_time), ldo_loop
-     - met: VDD12 valid 3.2 to 5.9 us after BOK over the corners, 2.5 to 3.6 uA for the regulator (ldo_reg); ready 21.5 us at tt and 18.4 us at fast (frame)
+     - met: VDD12 valid 3.4 to 6.0 us after BOK over the corners, 2.5 to 3.6 uA for the regulator (ldo_reg, signoff sim); ready 23.5 us at tt and 20.4 us at fast (frame, signoff sim)
    * - 3.6
      - Calibrated offset above 3 mV: 3.50 mV at tt and 5.36 mV at fast
      - serious
@@ -225,7 +225,7 @@ landing. Results come from the schematic and name the run that gave them.
      - serious
      - quiescent prints the current drawn from the antenna pins beside iq_ua
      - quiescent
-     - quiescent prints 7.69 uA from the rails and 1.86 uA from the antenna pins at tt (design notes 4.5)
+     - quiescent prints 6.67 uA from the rails and 1.87 uA from the antenna pins at tt (signoff sim)
    * - 3.9
      - The bootstrap added 3.7 points over diode-connected upper switches
      - serious
@@ -272,7 +272,7 @@ findings and their state in this landing are listed below.
      - serious
      - start within 10 us of BOK by a start mode, not by the loop's bandwidth
      - ldo_loop (crossover and margin per load), ldo_reg (vdd12_start_time), frame (ready_time)
-     - ldo_loop: crossover 8.6 to 9.0 kHz with at least 88 deg of phase margin at 0, 1 and 20 uA; the start mode makes the start 3.9 us at tt (ldo_reg)
+     - ldo_loop, opened at the second stage's input: crossover 105 to 947 kHz with at least 59.0 deg at 0, 1 and 20 uA; the start mode makes the start 4.8 us at tt (ldo_reg, signoff sim)
    * - 4.5
      - The CPU budget did not add up (about 18,000 CPU-seconds)
      - serious
@@ -285,3 +285,26 @@ findings and their state in this landing are listed below.
      - ask at 3.3 V prints the stress; the sag is budgeted with the quiescent current; the port range is 3.3 V peak
      - ask (core_stress_steady_limiting, vrect_pause_min_v)
      - ask at 3.3 V prints the stress (2.99 V at tt, 3.09 V at fast) and the rail's lowest value in a pause (2.42 V at tt)
+
+5 Faults found in verification
+==============================
+
+Faults found after the reviews, by benches that the reviews did not ask for,
+are listed below with their fix and result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 14 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 5.1
+     - Opened at XM6's gate, the Miller loop crossed 0.2 to 0.6 MHz with 4 to 31 deg
+     - serious
+     - C3 of 5 pF behind 400 kohm, shorted in start mode; rail slope feed into X2
+     - ldo_loop
+     - met: at least 59.0 deg

@@ -3,9 +3,8 @@
 * ldo_step_dev.sp           load steps on the settled regulator
 * =============================================================================
 
-* The loop gain in ldo_loop is taken through the whole loop, which would not
-* show a local loop inside the amplifier that rings. These steps of 1 to
-* 20 uA and back, with 0.1 us edges, show the settling directly.
+* Steps of 1 to 20 uA and back, with 0.1 us edges, show the settling that
+* the loop gain of ldo_loop predicts.
 
 .param vrect=2.0
 

@@ -32,7 +32,11 @@ trims the demodulator's comparator before any data leaves the chip.
 The table below gives each row of the specification with the worst figure at
 each corner from one whole sign-off run (`bash .ci/run` in a clean clone of
 commit 3ed0376 with an empty HOME). A whole run of 6aed721, whose benches and
-cells are the same, gave the same figures. Every figure comes from ngspice on
+cells are the same, gave the same figures. The rows of the benches that hold
+the regulator (ldo_loop, ldo_reg, brownout, onset, por_trip, release_margin,
+quiescent and frame) come instead from `signoff sim` runs of those benches at
+each corner after the regulator's Miller loop was mended (design notes 2.9).
+Every figure comes from ngspice on
 the xschem schematics with estimated wire loads; the rectifier core is drawn
 (`layout/nartic_rect.tcl`, DRC-clean) but not yet extracted, and no figure
 comes from a model. A row that is not met is listed in `signoff/pending` with
@@ -47,15 +51,15 @@ keeps its isolated p-wells.
 | rectifier_efficiency_typical (stretch) | >= 65 % | 66.1 % | | | rect_eff | met on the schematic |
 | rail_clamp | <= 3.3 V | 2.789 V | 2.823 V | 2.784 V | rect_clamp at 4.0 V | met on the schematic |
 | limiter_stability | <= 20 mV | 4.4 mV | 7.0 mV | 3.5 mV | rect_clamp at 4.0 V | met on the schematic |
-| regulated_rail_low | >= 1.14 V | 1.195 V | 1.196 V | 1.194 V | ldo_reg | met |
-| regulated_rail_high | <= 1.26 V | 1.200 V | 1.201 V | 1.198 V | ldo_reg | met |
-| regulator_phase_margin | >= 45 deg | 88.5 deg | 88.6 deg | 88.2 deg | ldo_loop, worst of 1.5 and 3.3 V and 0, 1, 20 uA | met |
+| regulated_rail_low | >= 1.14 V | 1.193 V | 1.193 V | 1.192 V | ldo_reg | met |
+| regulated_rail_high | <= 1.26 V | 1.203 V | 1.205 V | 1.201 V | ldo_reg | met |
+| regulator_phase_margin | >= 45 deg | 74.6 deg | 60.5 deg | 59.0 deg | ldo_loop, opened at the second stage's input, worst of 1.5 and 3.3 V and 0, 1, 20 uA | met |
 | bias_startup_time | <= 5 us | 0.81 us | 0.92 us | 0.79 us | bias_start | met |
 | bias_startup_idle | <= 5 nA | 0.00002 nA | 0.00001 nA | 0.008 nA | bias_start | met |
-| quiescent_current | <= 12 uA | 6.92 uA | | | quiescent | met |
+| quiescent_current | <= 12 uA | 6.67 uA | | | quiescent | met |
 | comparator_offset | <= 3 mV, 20 samples | 0.91 mV | 0.81 mV | 1.11 mV | offset | met |
 | comparator_offset_untrimmed (stretch) | <= 15 mV | 4.12 mV | 4.34 mV | 4.44 mV | offset | met |
-| ready_time | <= 50 us | 23.1 us | 28.3 us | 20.0 us | frame at 0.4 V | met |
+| ready_time | <= 50 us | 23.5 us | 28.6 us | 20.4 us | frame at 0.4 V | met |
 | function_typical | 0 faults | 0 | | | frame at 0.4 V | met |
 | function | 0 faults | 0 | 0 | 8 | frame at 0.4 V | missed at fast |
 | ask_decode | 0 errors | 0 | 2 | 8 | ask at 1.5 and 3.3 V | met at tt and at 1.5 V; missed at 3.3 V at slow and fast |
@@ -72,20 +76,20 @@ The project's own rows come from the design review.
 | rail_clamp_any_onset | <= 3.3 V | 2.763 V | 2.814 V | 2.770 V | rect_clamp, 0.2 to 1.5 V | met |
 | rail_after_falling_step | >= 2.5 V | 2.602 V | 2.613 V | 2.612 V | rect_step, 4.0 to 0.4 V, 25 uA | met |
 | core_stress_falling_step | <= 3.3 V | 3.03 V | 3.05 V | 3.04 V | rect_step | met |
-| vdd12_peak_frame | <= 1.32 V | 1.243 V | 1.240 V | 1.244 V | frame at 0.4 V | met |
-| vdd12_peak_onset | <= 1.32 V | 1.270 V | 1.258 V | 1.283 V | onset at 4.0 V, 0 and 20 uA | met |
-| core_stress_onset | <= 3.3 V | 3.02 V | 3.05 V | 3.04 V | onset at 4.0 V, 0 and 20 uA | met |
-| vdd12_peak_start | <= 1.32 V | 1.292 V | 1.281 V | 1.306 V | ldo_reg start-up ramps | met |
-| vdd12_start_time | <= 10 us | 3.9 us | 5.9 us | 3.2 us | ldo_reg, BOK to VDD12 valid | met |
-| regulator_supply_current | <= 4 uA | 2.96 uA | 2.51 uA | 3.57 uA | ldo_reg | met |
-| vdd12_peak_brownout | <= 1.32 V | 1.267 V | 1.245 V | 1.313 V | brownout, 0.8 V for 5 us | met |
+| vdd12_peak_frame | <= 1.32 V | 1.224 V | 1.229 V | 1.225 V | frame at 0.4 V | met |
+| vdd12_peak_onset | <= 1.32 V | 1.238 V | 1.229 V | 1.262 V | onset at 4.0 V, 0 and 20 uA | met |
+| core_stress_onset | <= 3.3 V | 3.02 V | 3.05 V | 3.03 V | onset at 4.0 V, 0 and 20 uA | met |
+| vdd12_peak_start | <= 1.32 V | 1.270 V | 1.242 V | 1.274 V | ldo_reg start-up ramps | met |
+| vdd12_start_time | <= 10 us | 4.8 us | 6.0 us | 3.4 us | ldo_reg, BOK to VDD12 valid | met |
+| regulator_supply_current | <= 4 uA | 2.95 uA | 2.50 uA | 3.56 uA | ldo_reg | met |
+| vdd12_peak_brownout | <= 1.32 V | 1.249 V | 1.237 V | 1.261 V | brownout, 0.8 V for 5 us | met |
 | reset_falling_rail | >= 1.10 V | 1.222 V | 1.216 V | 1.228 V | por_trip | met |
-| reset_release_margin | >= 0 mV, 20 samples | 29.1 mV | 25.7 mV | 30.5 mV | release_margin | met |
+| reset_release_margin | >= 0 mV, 20 samples | 28.4 mV | 25.5 mV | 29.5 mV | release_margin | met |
 | limiter_knee | <= 3.3 V, 20 samples | 2.826 V | 2.868 V | 2.826 V | knee, DC antenna level at 23 mA | met |
 | modulation_clk_missing, _extra | 0 | 0 | 0 | 0 | modulation at 0.2 and 4.0 V | met |
 | offset_hold_edges | 0, 20 samples | 0 | 0 | 0 | offset | met |
-| frame_pause_dip | >= 40 mV | 76.5 mV | 137.8 mV | 95.2 mV | frame at 0.4 V, both edges | met |
-| frame_shunt_hold | <= 3 % | 3.17 % | 2.18 % | 31.8 % | frame at 0.4 V | missed at tt and fast |
+| frame_pause_dip | >= 40 mV | 76.9 mV | 138.2 mV | 95.9 mV | frame at 0.4 V, both edges | met |
+| frame_shunt_hold | <= 3 % | 3.22 % | 2.16 % | 31.9 % | frame at 0.4 V | missed at tt and fast |
 | ask_pause_dip | >= 40 mV | 42.0 mV | -5.0 mV | 114.2 mV | ask, both edges | missed at slow (3.3 V) |
 | ask_shunt_hold | <= 3 % | 5.8 % | 854 % | 39.7 % | ask | missed |
 | ask_rail_settled | <= 30 mV | 0.55 mV | 3.06 mV | 0.22 mV | ask at 1.5 V | met |
@@ -127,7 +131,10 @@ While designing, one bench runs at one corner with
 ## 3 Benches
 
 Each bench is a plain ngspice deck in `benches/`, listed in
-`signoff/nartic.toml` with the longest runs first. The following table gives
+`signoff/nartic.toml` with the longest runs first. ldo_loop opens the
+regulator's loop inside the cell, in series with the gate of its second
+stage, so `benches/ldo_loop.py` writes that opened copy of the run's netlist,
+runs `benches/ldo_loop.sp` on it and reads the margins. The following table gives
 each bench's runs and the sum of their wall times in one whole sign-off run
 (`bash .ci/run` in a clean clone of 6aed721, eight runs at a time on 8 cores
 with nothing else running), beside the budget of the plan. The run took 72
@@ -188,7 +195,7 @@ runs with the kit's corner libraries placed before it, as in a run.sp that
 | `cells/` | xschem leaf cells, one block a file |
 | `spice/` | hand-written levels above the leaves: `nartic`, `nartic_rf`, `nartic_ctl`, `nartic_demod`, `nartic_logic`, `nartic_tank` |
 | `rtl/` | the calibration logic and its `d_cosim` wrapper |
-| `benches/` | the ngspice benches, the reader fixture and the reference fixture; `benches/dev/` the design decks |
+| `benches/` | the ngspice benches, the reader fixture, the reference fixture and the script that runs ldo_loop; `benches/dev/` the design decks |
 | `measure/` | Python measurement code (frame faults, edges, phase margin, modulation depth) |
 | `tests/` | pytest tests of the measurement code |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
