@@ -58,7 +58,7 @@ keeps its isolated p-wells.
 | regulator_phase_margin | >= 45 deg | 74.6 deg | 60.5 deg | 59.0 deg | ldo_loop, opened at the second stage's input, worst of 1.5 and 3.3 V and 0, 1, 20 uA | met |
 | bias_startup_time | <= 5 us | 0.81 us | 0.92 us | 0.79 us | bias_start | met |
 | bias_startup_idle | <= 5 nA | 0.00002 nA | 0.00001 nA | 0.008 nA | bias_start | met |
-| quiescent_current | <= 12 uA | 6.71 uA | | | quiescent | met |
+| quiescent_current | <= 12 uA | 6.71 uA | | | quiescent; excludes the calibration logic, which the benches run as a code model with no supply current, so the logic's own current is not yet included | met |
 | comparator_offset | <= 3 mV, 20 samples | 0.91 mV | 0.81 mV | 1.11 mV | offset | met |
 | comparator_offset_untrimmed (stretch) | <= 15 mV | 4.12 mV | 4.34 mV | 4.44 mV | offset | met |
 | ready_time | <= 50 us | 23.5 us | 28.6 us | 20.4 us | frame at 0.4 V | met |
