@@ -526,9 +526,16 @@ a dip below 1.155 V before it also holds reset.
 gap now gives 1.159 to 1.229 V at the release in all 12 cases, 9 to 33 us
 after the return (signoff sim, tt, slow and fast). VDD12 itself still peaks
 at 1.271 to 1.379 V after the return while reset holds, above the 1.32 V of
-the plan, and stays listed (gap_overshoot). release_margin gives at
-least 27.9 mV, and por_trip a release at 1.149 to 1.159 V and a falling
-edge at 1.093 to 1.097 V on VDD12 (signoff sim).
+the plan, and stays listed (gap_overshoot). por_trip gives a release at
+1.149 to 1.159 V and a falling edge at 1.093 to 1.097 V on VDD12 (signoff
+sim).
+
+The new netlist moved two runs onto solver failures. With M54 beside M39 in
+the schematic, frame at fast stopped with a time step too small on node EXP
+of the rectifier at 4.1 us, and M54 now stands last. release_margin then
+stopped in sample 18 at tt with a time step too small on its reference node
+at 3.9 us, before VDD12 rises, and runs with a charge tolerance of 1e-15 C,
+as brownout does; all 60 samples then gave at least 27.9 mV (signoff sim).
 
 3 Demodulator and clock
 =======================
