@@ -33,11 +33,11 @@ The table below gives each row of the specification with the worst figure at
 each corner from one whole sign-off run (`bash .ci/run` in a clean clone of
 commit 3ed0376 with an empty HOME). A whole run of 6aed721, whose benches and
 cells are the same, gave the same figures. The rows of the benches that hold
-the regulator or the reset (ldo_loop, ldo_reg, brownout, gap, onset,
-por_trip, release_margin, quiescent, frame and ask) come instead from
-`signoff sim` runs of those benches at each corner on the present cells,
-after the regulator's Miller loop was mended and the reset gained an upper
-edge (design notes 2.9 and 2.10).
+the regulator (ldo_loop, ldo_reg, brownout, onset, por_trip, release_margin,
+quiescent and frame) come instead from `signoff sim` runs of those benches at
+each corner after the regulator's Miller loop was mended (design notes 2.9),
+and those of gap and release_margin from runs of their present decks (design
+notes 2.10).
 Every figure comes from ngspice on
 the xschem schematics with estimated wire loads; the rectifier core is drawn
 (`layout/nartic_rect.tcl`, DRC-clean) but not yet extracted, and no figure
@@ -58,7 +58,7 @@ keeps its isolated p-wells.
 | regulator_phase_margin | >= 45 deg | 74.6 deg | 60.5 deg | 59.0 deg | ldo_loop, opened at the second stage's input, worst of 1.5 and 3.3 V and 0, 1, 20 uA | met |
 | bias_startup_time | <= 5 us | 0.81 us | 0.92 us | 0.79 us | bias_start | met |
 | bias_startup_idle | <= 5 nA | 0.00002 nA | 0.00001 nA | 0.008 nA | bias_start | met |
-| quiescent_current | <= 12 uA | 6.71 uA | | | quiescent; excludes the calibration logic, which the benches run as a code model with no supply current, so the logic's own current is not yet included | met |
+| quiescent_current | <= 12 uA | 6.67 uA | | | quiescent; excludes the calibration logic, which the benches run as a code model with no supply current, so the logic's own current is not yet included | met |
 | comparator_offset | <= 3 mV, 20 samples | 0.91 mV | 0.81 mV | 1.11 mV | offset | met |
 | comparator_offset_untrimmed (stretch) | <= 15 mV | 4.12 mV | 4.34 mV | 4.44 mV | offset | met |
 | ready_time | <= 50 us | 23.5 us | 28.6 us | 20.4 us | frame at 0.4 V | met |
@@ -79,15 +79,15 @@ The project's own rows come from the design review.
 | rail_after_falling_step | >= 2.5 V | 2.602 V | 2.613 V | 2.612 V | rect_step, 4.0 to 0.4 V, 25 uA | met |
 | core_stress_falling_step | <= 3.3 V | 3.03 V | 3.05 V | 3.04 V | rect_step | met |
 | vdd12_peak_frame | <= 1.32 V | 1.224 V | 1.229 V | 1.225 V | frame at 0.4 V | met |
-| vdd12_peak_onset | <= 1.32 V | 1.237 V | 1.228 V | 1.262 V | onset at 4.0 V, 0 and 20 uA | met |
+| vdd12_peak_onset | <= 1.32 V | 1.238 V | 1.229 V | 1.262 V | onset at 4.0 V, 0 and 20 uA | met |
 | core_stress_onset | <= 3.3 V | 3.02 V | 3.05 V | 3.03 V | onset at 4.0 V, 0 and 20 uA | met |
 | vdd12_peak_start | <= 1.32 V | 1.270 V | 1.242 V | 1.274 V | ldo_reg start-up ramps | met |
 | vdd12_start_time | <= 10 us | 4.8 us | 6.0 us | 3.4 us | ldo_reg, BOK to VDD12 valid | met |
 | regulator_supply_current | <= 4 uA | 2.95 uA | 2.50 uA | 3.56 uA | ldo_reg | met |
-| vdd12_peak_brownout | <= 1.32 V | 1.252 V | 1.237 V | 1.264 V | brownout, 0.8 V for 5 us | met |
-| vdd12_at_reset_release | 1.14 to 1.26 V | 1.175 to 1.226 V | 1.177 to 1.229 V | 1.159 to 1.189 V | gap, VRECT drained to 1.02 V and back in 3 or 10 us, 0 and 20 uA | met |
-| reset_falling_rail | >= 1.10 V | 1.222 V | 1.215 V | 1.228 V | por_trip | met |
-| reset_release_margin | >= 0 mV, 20 samples | 34.4 mV | 27.9 mV | 34.1 mV | release_margin | met |
+| vdd12_peak_brownout | <= 1.32 V | 1.249 V | 1.237 V | 1.261 V | brownout, 0.8 V for 5 us | met |
+| vdd12_at_reset_release | 1.14 to 1.26 V | 1.261 to 1.358 V | 1.275 to 1.350 V | 1.294 to 1.364 V | gap, VRECT drained to 1.02 V and back in 3 or 10 us, 0 and 20 uA | fails in every case: reset is released during VDD12's overshoot (listed) |
+| reset_falling_rail | >= 1.10 V | 1.222 V | 1.216 V | 1.228 V | por_trip | met |
+| reset_release_margin | >= 0 mV, 20 samples | 28.5 mV | 25.8 mV | 29.8 mV | release_margin | met |
 | limiter_knee | <= 3.3 V, 20 samples | 2.826 V | 2.868 V | 2.826 V | knee, DC antenna level at 23 mA | met |
 | modulation_clk_missing, _extra | 0 | 0 | 0 | 0 | modulation at 0.2 and 4.0 V | met |
 | offset_hold_edges | 0, 20 samples | 0 | 0 | 0 | offset | met |
