@@ -164,7 +164,9 @@ the table's total.
 | bias_start | 3 | 4 | in "the rest", 800 |
 | total | | 24,543 | 12,000 with model and logic |
 
-frame at slow alone took most of the run's length. The plan's budget is
+gap, which drains the rail through a field gap and returns it, is newer
+than that run and is not in the table. frame at slow alone took most of
+the run's length. The plan's budget is
 12,000 CPU-seconds and 30 minutes on 8 cores for a whole run; this run is
 twice over it, and the miss is listed in `signoff/pending` (ci_cpu_budget).
 A whole-chip transient needs about 2,000 accepted time points a simulated
