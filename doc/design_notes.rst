@@ -513,13 +513,14 @@ Five attempts were not kept:
   release. gap gave 1.159 to 1.229 V in all 12 cases, release_margin at
   least 27.9 mV, ask 0 edge errors at 1.5 V and 2 and 8 at 3.3 V at slow
   and fast, as now, and frame at tt 0 faults with ready at 23.6 us (signoff
-  sim and a whole run). Without the condition on the VDD12 comparator, a starved
-  pair at start-up read over and delayed the release in ask at 1.5 V, slow,
-  to 17.9 us, with 2 edge errors. But frame at fast ran past signoff's
-  100-minute time-out without finishing, and frame at slow had not finished after 90 minutes when
-  the whole run was stopped; with the new transistor in another place in the
-  schematic, frame at fast stopped with a time step too small at 4.1 us. The
-  cause of the slow runs was not found in the time.
+  sim and a whole run). Without the condition on the VDD12 comparator, a
+  starved pair at start-up read over and delayed the release in ask at 1.5
+  V, slow, to 17.9 us, with 2 edge errors. But frame at fast ran past
+  signoff's 100-minute time-out without finishing, and frame at slow had
+  not finished after 90 minutes when the whole run was stopped; with the
+  new transistor in another place in the schematic, frame at fast stopped
+  with a time step too small at 4.1 us. The cause of the slow runs is not
+  yet found.
 
 The row stays listed with the present reset's figures, and the overshoot
 itself as gap_overshoot. release_margin stopped in sample 18 at tt with a
