@@ -522,13 +522,12 @@ Five attempts were not kept:
   with a time step too small at 4.1 us. The cause of the slow runs is not
   yet found.
 
-The row stays listed with the present reset's figures, and the overshoot
-itself as gap_overshoot. release_margin stopped in sample 18 at tt with a
-time step too small on its reference node at 3.9 us, before VDD12 rises,
-in the whole run of the fifth attempt, and now runs with a charge
-tolerance of 1e-15 C, as brownout does; with the present reset its 60
-samples gave at least 28.5, 25.8 and 29.8 mV at tt, slow and fast
-(signoff sim).
+In the whole run of the fifth attempt release_margin also stopped, in
+sample 18 at tt, with a time step too small on its reference node at 3.9
+us, before VDD12 rises; a charge tolerance of 1e-15 C let it run through.
+That tolerance went out with the attempt, since the present reset runs the
+deck as it was. The row stays listed with the present reset's figures, and
+the overshoot itself as gap_overshoot.
 
 3 Demodulator and clock
 =======================

@@ -36,8 +36,8 @@ cells are the same, gave the same figures. The rows of the benches that hold
 the regulator (ldo_loop, ldo_reg, brownout, onset, por_trip, release_margin,
 quiescent and frame) come instead from `signoff sim` runs of those benches at
 each corner after the regulator's Miller loop was mended (design notes 2.9),
-and those of gap and release_margin from runs of their present decks (design
-notes 2.10).
+and the gap row from `signoff sim` runs of gap at each corner on the same
+cells (design notes 2.10).
 Every figure comes from ngspice on
 the xschem schematics with estimated wire loads; the rectifier core is drawn
 (`layout/nartic_rect.tcl`, DRC-clean) but not yet extracted, and no figure
@@ -87,7 +87,7 @@ The project's own rows come from the design review.
 | vdd12_peak_brownout | <= 1.32 V | 1.249 V | 1.237 V | 1.261 V | brownout, 0.8 V for 5 us | met |
 | vdd12_at_reset_release | 1.14 to 1.26 V | 1.261 to 1.358 V | 1.275 to 1.350 V | 1.294 to 1.364 V | gap, VRECT drained to 1.02 V and back in 3 or 10 us, 0 and 20 uA | fails in every case: reset is released during VDD12's overshoot (listed) |
 | reset_falling_rail | >= 1.10 V | 1.222 V | 1.216 V | 1.228 V | por_trip | met |
-| reset_release_margin | >= 0 mV, 20 samples | 28.5 mV | 25.8 mV | 29.8 mV | release_margin | met |
+| reset_release_margin | >= 0 mV, 20 samples | 28.4 mV | 25.5 mV | 29.5 mV | release_margin | met |
 | limiter_knee | <= 3.3 V, 20 samples | 2.826 V | 2.868 V | 2.826 V | knee, DC antenna level at 23 mA | met |
 | modulation_clk_missing, _extra | 0 | 0 | 0 | 0 | modulation at 0.2 and 4.0 V | met |
 | offset_hold_edges | 0, 20 samples | 0 | 0 | 0 | offset | met |
