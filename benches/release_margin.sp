@@ -34,6 +34,10 @@ Rsup  sup vddx 1k
 Xpor  vrect vddx vref pb nb rstn 0 nartic_por
 Crst  rstn 0 20f
 
+* A charge tolerance of 1e-15 C: without it sample 18 at tt stopped with a
+* time step too small at vref at 3.9 us, before VDD12 rises.
+.option chgtol=1e-15
+
 .save v(vdd12) v(vddx) v(rstn)
 
 .control
