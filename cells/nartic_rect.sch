@@ -580,6 +580,10 @@ T {window tail} 1340 5170 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1400 5120 0 0 {name=CWW model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1400 5090 0 0 {name=lm251 lab=CSW}
 C {lab_pin.sym} 1400 5150 0 0 {name=lm252 lab=VSS}
+T {window expired} 1860 5170 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1920 5120 0 0 {name=CWE model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1920 5090 0 0 {name=lm255 lab=EXP}
+C {lab_pin.sym} 1920 5150 0 0 {name=lm256 lab=VSS}
 T {window comparator output} 1600 5170 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1660 5120 0 0 {name=CWTB model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1660 5090 0 0 {name=lm253 lab=TB}
