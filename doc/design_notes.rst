@@ -477,19 +477,19 @@ its ring. From 28 to 40 us the control half draws 5.54 to 5.63 uA with
 either regulator (the bench run to 40 us by hand), so the window now runs
 from 28 to 32 us, and quiescent gives 6.67 uA (signoff sim, tt).
 
-2.10 Open: reset released above the band after a field gap
-----------------------------------------------------------
+2.10 Reset released above the band after a field gap
+----------------------------------------------------
 In a gap in the field the regulator is in dropout, its pass device fully
 on, and VDD12 follows VRECT down. A field that returns the rail within 3 to
 10 us is too slow for the rail rise hold, so the loop alone turns the pass
-device back, and VDD12 overshoots to 1.271 to 1.379 V before it settles.
-The reset compares VDD12 with a lower edge only and is released 1.7 to 4.5
-us after the return, at 1.261 to 1.364 V, over 1.26 V in all 12 cases of
-gap (signoff sim at tt, slow and fast). brownout returns the rail in 0.3
-us, which the rail rise hold catches, and judges VDD12's peak, not VDD12 at
-the release.
+device back, and VDD12 overshoots to 1.27 to 1.38 V before it settles. The
+reset compared VDD12 with a lower edge only and released 1.7 to 4.5 us after
+the return, at 1.261 to 1.364 V, over 1.26 V in all 12 cases of gap (the
+first reset, signoff sim at tt, slow and fast). brownout returns the rail in
+0.3 us, which the rail rise hold catches, and judges VDD12's peak, not VDD12
+at the release.
 
-Five attempts were not kept:
+Four attempts were not kept:
 
 * FL emptied while either comparator read low, so that the release timer
   restarted in the gap: it then ran out during the overshoot, at up to
@@ -505,29 +505,63 @@ Five attempts were not kept:
   the first pause, and ask counted 2 edge errors. Restarting FL by the VDD12
   comparator alone failed, because at VRECT = 1.02 V the reference divider
   RH collapses and that comparator does not read.
-* An upper edge at 1.23 V: a third comparator, the VDD12 comparator with its
-  inputs exchanged, on a new tap TU of the VDD12 divider. Until the first
-  release it emptied FL while VDD12 was above the edge and the VDD12
-  comparator read valid; a latch set by the first release let VOKB restart
-  FL while VRECT was low, and the 1.10 V falling edge applied only after a
-  release. gap gave 1.159 to 1.229 V in all 12 cases, release_margin at
-  least 27.9 mV, ask 0 edge errors at 1.5 V and 2 and 8 at 3.3 V at slow
-  and fast, as now, and frame at tt 0 faults with ready at 23.6 us (signoff
-  sim and a whole run). Without the condition on the VDD12 comparator, a
-  starved pair at start-up read over and delayed the release in ask at 1.5
-  V, slow, to 17.9 us, with 2 edge errors. But frame at fast ran past
-  signoff's 100-minute time-out without finishing, and frame at slow had
-  not finished after 90 minutes when the whole run was stopped; with the
-  new transistor in another place in the schematic, frame at fast stopped
-  with a time step too small at 4.1 us. The cause of the slow runs is not
-  yet found.
 
-In the whole run of the fifth attempt release_margin also stopped, in
-sample 18 at tt, with a time step too small on its reference node at 3.9
-us, before VDD12 rises; a charge tolerance of 1e-15 C let it run through.
-That tolerance went out with the attempt, since the present reset runs the
-deck as it was. The row stays listed with the present reset's figures, and
-the overshoot itself as gap_overshoot.
+The reset now has an upper edge. A third comparator, the VDD12 comparator
+with its inputs exchanged, compares a new tap TU of the VDD12 divider, the
+bottom 899.5 of its 3688 um, with RH, which puts the edge at 1.23 V. Until
+reset is released, VDD12 above it empties FL (M38, M39) while the VDD12
+comparator reads VDD12 valid (M54), so reset is released only once VDD12 has
+stayed between 1.155 and 1.23 V for the 5 to 10 us of FL. Without M54 the
+comparator emptied FL also while its pair was starved, since a starved
+comparator reads over: at a first start on a 1.5 V rail at slow the tails
+lift RH to about 0.45 V for 6 us (design notes 2.8), and reset was released
+at 15.7 us against 10.1 us before (the bias and the reset alone on that
+rail, run by hand), so in ask at 1.5 V, slow, calibration ended at 28.8 us,
+after the first pause, with 2 edge errors (signoff sim). A latch on VDD12
+(REL, M49 to M53) is set by the first release and powers up low (C6, C7);
+once it is set, VOKB restarts FL while VRECT is low (M37, M48), and at a
+first start the timer runs as before. The 1.10 V falling edge of the VDD12
+comparator (M2) applies only after a release, so a dip below 1.155 V before
+it also holds reset.
+
+In the whole run of b35ba09 (.ci/run in a clean clone, empty HOME) gap gives
+1.159 to 1.229 V at the release in all 12 cases, 9.4 to 32.6 us after the
+return. VDD12 itself still peaks at 1.271 to 1.379 V after the return while
+reset holds, above the 1.32 V of the plan, and stays listed
+(gap_overshoot). por_trip gives a release at 1.149 to 1.159 V and a falling
+edge at 1.093 to 1.097 V on VDD12. frame gives 0 faults at tt and slow,
+ready at 23.6, 29.0 and 20.6 us, and at fast the 8 faults listed under
+function; ask gives its listed figures, 0 edge errors at 1.5 V at every
+corner and 2 and 8 at 3.3 V at slow and fast.
+
+The new netlist moved two runs onto solver failures. release_margin stopped
+in sample 18 at tt with a time step too small on its reference node at 3.9
+us, before VDD12 rises, and runs with a charge tolerance of 1e-15 C, as
+brownout does; all 60 samples then gave at least 27.9 mV (signoff sim, and
+the whole run of b35ba09). frame at fast stalled at 4.10057 us: ngspice went
+on taking time steps there without advancing, and the run did not finish
+within the bench's 100 minutes; with M54 placed beside M39 in the schematic
+it stopped instead with a time step too small (2.5e-21 s) on node EXP of the
+rectifier at 4.1 us. At that instant the rectifier's window timer is idle (T
+at 13 mV, TB at VRECT, EXP at 0 V) and LB is near the peak of a carrier
+cycle. TB and EXP, the timer's two inverter outputs, had no wire load, and
+each now has 2 fF (CWTB, CWE), like the rectifier's other wire loads.
+
+Runs by hand on the run folder of frame at fast, each stopped once it had
+passed 4.2 us or had stayed at 4.10057 us for minutes, show the stall to be
+fickle. It came with 2 or 5 fF on EXP alone (the run cut to 30 us), with 2
+fF on TB alone at the bench's full length though not when cut to 30 us, and
+with 0.5, 5 or 10 fF on both at full length. It did not come with 2 fF on
+both (cut and at full length) or with 5 fF on TB alone (full length). The
+wire loads therefore step round the stall at this corner; its cause was not
+found, and a later change to the netlist may bring it back. With 2 fF on TB
+alone, the first 30 us of frame at fast took 74,787 accepted time points
+against 75,050 on the reset of 6cb703d (run by hand).
+
+In the whole run of b35ba09 frame took 47 minutes at tt, 44 at fast and 97
+at slow, against the 100 minutes that signoff/nartic.toml gave the bench, so
+frame now has 150. Why slow takes so much longer than on the reset of
+6cb703d, whose whole run took 83 minutes in all, was not looked into.
 
 3 Demodulator and clock
 =======================
@@ -835,19 +869,19 @@ ss_hot and at only 1.21 and 1.22 V at ff_cold and ff_hot_1v5, below the
 VRECT range, with no CLK edge missing.
 
 ldo_reg, por_trip and ldo_loop were run again by the same commands after the
-regulator's Miller loop was mended (design notes 2.9), and their rows above
-come from those runs. Two results of the mismatch samples fail. Both left
-figures unprinted and made their targets exit non-zero:
-
-* por_trip at ff_cold: sample 2 stopped with a time step too small on node
-  VREF0 at 107 us, as the rail falls. Before the mend the same sample ran
-  through and RSTN with 20 uA never fell, and one sample at ss_hot asserted
-  reset at 0.905 V; neither shows now, and one sample at ff_cold that took
-  11.39 us to start now takes at most 6.06 us.
-* rect_eff at ss_hot (first form): 2 of 3 samples stopped with a time step too
-  small on node LA at 2.5 ps. At ff_cold its samples gave -745% to -5.7%,
-  so the field search does not hold under mismatch, and rect_eff now runs
-  without samples.
+regulator's Miller loop was mended (design notes 2.9), and por_trip once
+more after the reset gained its upper edge (design notes 2.10); their rows
+above come from those runs. In the last por_trip runs every sample ran
+through at all three corners, sample 2 at ff_cold included, which had
+stopped with a time step too small on node VREF0 at 107 us in the runs
+before, and the samples' falling edge on VRECT was at least 1.214 V. One
+result of the mismatch samples still fails, and left figures unprinted and
+made its target exit non-zero: rect_eff at ss_hot (first form), where 2 of 3
+samples stopped with a time step too small on node LA at 2.5 ps. At ff_cold
+its samples gave -745% to -5.7%, so the field search does not hold under
+mismatch, and rect_eff now runs without samples. rect_eff, knee and
+modulation ran before the rectifier's window timer gained its wire loads on
+TB and EXP (design notes 2.10), and were not run again after it.
 
 The crossing runs took about 620 CPU-seconds at ss_hot, 1,070 at ff_cold
 and 470 at ff_hot_1v5 in its present form, about 20 minutes in all on two

@@ -45,7 +45,7 @@ otherwise, and name the bench and corner that gave them.
      - serious
      - VRECT/2.33 against VREF06 (1.40 V rising, 1.20 V falling)
      - ask at 1.5 V at slow, RSTN watched through the pauses
-     - por_trip: falling threshold 1.216 V (slow) and 1.228 V (fast); ask at 1.5 V at slow settles the rail at 1.517 V, its lowest in a pause is 1.468 V and reset holds; at fast the servo leaves the rail at 1.328 V, it falls to 0.885 V in a pause and reset falls once (listed)
+     - por_trip: falling threshold 1.215 V (slow) and 1.228 V (fast); ask at 1.5 V at slow settles the rail at 1.517 V, its lowest in a pause is 1.468 V and reset holds; at fast the servo leaves the rail at 1.328 V, it falls to 0.885 V in a pause and reset falls once (listed)
    * - 1.5
      - Bootstrap overstress: a bootstrap capacitor charged to the full swing lifts the gate to 5.6 V
      - serious
@@ -143,7 +143,7 @@ landing.
      - With VREF06 = VRECT/2 below 1.2 V the falling-rail comparator never trips, and reset stays high down to 0.9 V
      - the falling VRECT threshold is set near 1.25 V by a switched divider tap, with the hysteresis in the divider
      - por_trip, rail lowered at 0 and 20 uA (project row reset_falling_rail)
-     - fixed: reset falls at 1.216 V (slow) and 1.228 V (fast) with the rail lowered slowly at 0 and 20 uA (por_trip)
+     - fixed: reset falls at 1.215 V (slow) and 1.228 V (fast) with the rail lowered slowly at 0 and 20 uA (por_trip)
    * - 4
      - A slow-corner design that needs 0.3 V of field is dead from 0.2 to 0.3 V, yet every row passes
      - frame at 0.2 V with 20 uA at every corner
@@ -158,7 +158,7 @@ landing.
      - The reset release threshold lies inside the LDO's allowed range, so a part with opposite offsets never releases reset
      - joint budget for the LDO and POR offsets; VDD12 release threshold kept at 1.14 V or above
      - release_margin, 20 mismatch samples a corner (project row reset_release_margin); por_trip
-     - met: release_margin at least 29.1, 25.7 and 30.5 mV over 20 samples at tt, slow and fast (whole run of 3ed0376)
+     - met: release_margin at least 34.4, 27.9 and 34.4 mV over 20 samples at tt, slow and fast (whole run of b35ba09)
 
 3 Review of the first circuit
 =============================
@@ -311,6 +311,6 @@ are listed below with their fix and result.
    * - 5.2
      - After a field gap, reset released at 1.26 to 1.36 V during VDD12's overshoot
      - serious
-     - None kept: an upper edge met the row, but frame then overran signoff's time-out
+     - Reset's upper edge at 1.23 V before the first release; timer restarted by the rail after it
      - gap
-     - missed (listed)
+     - met: 1.159 to 1.229 V (whole run of b35ba09)

@@ -31,13 +31,8 @@ trims the demodulator's comparator before any data leaves the chip.
 
 The table below gives each row of the specification with the worst figure at
 each corner from one whole sign-off run (`bash .ci/run` in a clean clone of
-commit 3ed0376 with an empty HOME). A whole run of 6aed721, whose benches and
-cells are the same, gave the same figures. The rows of the benches that hold
-the regulator (ldo_loop, ldo_reg, brownout, onset, por_trip, release_margin,
-quiescent and frame) come instead from `signoff sim` runs of those benches at
-each corner after the regulator's Miller loop was mended (design notes 2.9),
-and the gap row from `signoff sim` runs of gap at each corner on the same
-cells (design notes 2.10).
+commit b35ba09 with an empty HOME), whose cells and benches are those of
+this commit.
 Every figure comes from ngspice on
 the xschem schematics with estimated wire loads; the rectifier core is drawn
 (`layout/nartic_rect.tcl`, DRC-clean) but not yet extracted, and no figure
@@ -58,10 +53,10 @@ keeps its isolated p-wells.
 | regulator_phase_margin | >= 45 deg | 74.6 deg | 60.5 deg | 59.0 deg | ldo_loop, opened at the second stage's input, worst of 1.5 and 3.3 V and 0, 1, 20 uA | met |
 | bias_startup_time | <= 5 us | 0.81 us | 0.92 us | 0.79 us | bias_start | met |
 | bias_startup_idle | <= 5 nA | 0.00002 nA | 0.00001 nA | 0.008 nA | bias_start | met |
-| quiescent_current | <= 12 uA | 6.67 uA | | | quiescent; excludes the calibration logic, which the benches run as a code model with no supply current, so the logic's own current is not yet included | met |
+| quiescent_current | <= 12 uA | 6.71 uA | | | quiescent; excludes the calibration logic, which the benches run as a code model with no supply current, so the logic's own current is not yet included | met |
 | comparator_offset | <= 3 mV, 20 samples | 0.91 mV | 0.81 mV | 1.11 mV | offset | met |
 | comparator_offset_untrimmed (stretch) | <= 15 mV | 4.12 mV | 4.34 mV | 4.44 mV | offset | met |
-| ready_time | <= 50 us | 23.5 us | 28.6 us | 20.4 us | frame at 0.4 V | met |
+| ready_time | <= 50 us | 23.6 us | 29.0 us | 20.6 us | frame at 0.4 V | met |
 | function_typical | 0 faults | 0 | | | frame at 0.4 V | met |
 | function | 0 faults | 0 | 0 | 8 | frame at 0.4 V | missed at fast |
 | ask_decode | 0 errors | 0 | 2 | 8 | ask at 1.5 and 3.3 V | met at tt and at 1.5 V; missed at 3.3 V at slow and fast |
@@ -76,26 +71,26 @@ The project's own rows come from the design review.
 | core_stress_rectifying | <= 3.3 V | 2.24 V | 2.22 V | 2.26 V | rect_eff | met |
 | core_stress_limiting | <= 3.3 V | 3.14 V | 3.15 V | 3.14 V | rect_clamp, 0.2 to 4.0 V | met |
 | rail_clamp_any_onset | <= 3.3 V | 2.763 V | 2.814 V | 2.770 V | rect_clamp, 0.2 to 1.5 V | met |
-| rail_after_falling_step | >= 2.5 V | 2.602 V | 2.613 V | 2.612 V | rect_step, 4.0 to 0.4 V, 25 uA | met |
+| rail_after_falling_step | >= 2.5 V | 2.602 V | 2.612 V | 2.612 V | rect_step, 4.0 to 0.4 V, 25 uA | met |
 | core_stress_falling_step | <= 3.3 V | 3.03 V | 3.05 V | 3.04 V | rect_step | met |
-| vdd12_peak_frame | <= 1.32 V | 1.224 V | 1.229 V | 1.225 V | frame at 0.4 V | met |
-| vdd12_peak_onset | <= 1.32 V | 1.238 V | 1.229 V | 1.262 V | onset at 4.0 V, 0 and 20 uA | met |
+| vdd12_peak_frame | <= 1.32 V | 1.223 V | 1.228 V | 1.225 V | frame at 0.4 V | met |
+| vdd12_peak_onset | <= 1.32 V | 1.237 V | 1.228 V | 1.262 V | onset at 4.0 V, 0 and 20 uA | met |
 | core_stress_onset | <= 3.3 V | 3.02 V | 3.05 V | 3.03 V | onset at 4.0 V, 0 and 20 uA | met |
 | vdd12_peak_start | <= 1.32 V | 1.270 V | 1.242 V | 1.274 V | ldo_reg start-up ramps | met |
 | vdd12_start_time | <= 10 us | 4.8 us | 6.0 us | 3.4 us | ldo_reg, BOK to VDD12 valid | met |
 | regulator_supply_current | <= 4 uA | 2.95 uA | 2.50 uA | 3.56 uA | ldo_reg | met |
-| vdd12_peak_brownout | <= 1.32 V | 1.249 V | 1.237 V | 1.261 V | brownout, 0.8 V for 5 us | met |
-| vdd12_at_reset_release | 1.14 to 1.26 V | 1.261 to 1.358 V | 1.275 to 1.350 V | 1.294 to 1.364 V | gap, VRECT drained to 1.02 V and back in 3 or 10 us, 0 and 20 uA | fails in every case: reset is released during VDD12's overshoot (listed) |
-| reset_falling_rail | >= 1.10 V | 1.222 V | 1.216 V | 1.228 V | por_trip | met |
-| reset_release_margin | >= 0 mV, 20 samples | 28.4 mV | 25.5 mV | 29.5 mV | release_margin | met |
+| vdd12_peak_brownout | <= 1.32 V | 1.252 V | 1.237 V | 1.264 V | brownout, 0.8 V for 5 us | met |
+| vdd12_at_reset_release | 1.14 to 1.26 V | 1.175 to 1.226 V | 1.177 to 1.229 V | 1.159 to 1.189 V | gap, VRECT drained to 1.02 V and back in 3 or 10 us, 0 and 20 uA | met |
+| reset_falling_rail | >= 1.10 V | 1.222 V | 1.215 V | 1.228 V | por_trip | met |
+| reset_release_margin | >= 0 mV, 20 samples | 34.4 mV | 27.9 mV | 34.4 mV | release_margin | met |
 | limiter_knee | <= 3.3 V, 20 samples | 2.826 V | 2.868 V | 2.826 V | knee, DC antenna level at 23 mA | met |
 | modulation_clk_missing, _extra | 0 | 0 | 0 | 0 | modulation at 0.2 and 4.0 V | met |
 | offset_hold_edges | 0, 20 samples | 0 | 0 | 0 | offset | met |
-| frame_pause_dip | >= 40 mV | 76.9 mV | 138.2 mV | 95.9 mV | frame at 0.4 V, both edges | met |
-| frame_shunt_hold | <= 3 % | 3.22 % | 2.16 % | 31.9 % | frame at 0.4 V | missed at tt and fast |
-| ask_pause_dip | >= 40 mV | 42.0 mV | -5.0 mV | 114.2 mV | ask, both edges | missed at slow (3.3 V) |
-| ask_shunt_hold | <= 3 % | 5.8 % | 854 % | 39.7 % | ask | missed |
-| ask_rail_settled | <= 30 mV | 0.55 mV | 3.06 mV | 0.22 mV | ask at 1.5 V | met |
+| frame_pause_dip | >= 40 mV | 76.9 mV | 137.8 mV | 95.7 mV | frame at 0.4 V, both edges | met |
+| frame_shunt_hold | <= 3 % | 3.25 % | 2.16 % | 31.9 % | frame at 0.4 V | missed at tt and fast |
+| ask_pause_dip | >= 40 mV | 41.9 mV | -2.0 mV | 113.9 mV | ask, both edges | missed at slow (3.3 V) |
+| ask_shunt_hold | <= 3 % | 5.8 % | 855 % | 39.7 % | ask | missed |
+| ask_rail_settled | <= 30 mV | 0.55 mV | 3.08 mV | 0.22 mV | ask at 1.5 V | met |
 | ask_reset_held | 0 | 0 | 0 | 0 | ask | met |
 | core_stress_steady_limiting | <= 3.3 V | 2.94 V | 2.97 V | 2.99 V | ask at 3.3 V | met |
 
@@ -138,37 +133,38 @@ Each bench is a plain ngspice deck in `benches/`, listed in
 regulator's loop inside the cell, in series with the gate of its second
 stage, so `benches/ldo_loop.py` writes that opened copy of the run's netlist,
 runs `benches/ldo_loop.sp` on it and reads the margins. The following table gives
-each bench's runs and the sum of their wall times in one whole sign-off run
-(`bash .ci/run` in a clean clone of 6aed721, eight runs at a time on 8 cores
-with nothing else running), beside the budget of the plan. The run took 72
-minutes, and ngspice used 408 CPU-minutes (24,500 seconds), which matches
-the table's total.
+each bench's runs and the sum of their wall times, each from its run
+folder's first to its last file, in one whole sign-off run (`bash .ci/run`
+in a clean clone of b35ba09, eight runs at a time on 8 cores, with nothing
+else running but one ngspice run by hand in its last six minutes), beside
+the budget of the plan. The run took 98 minutes.
 
 | Bench | Runs | Seconds, all runs | Budget of the plan |
 |---|---|---|---|
-| frame | 3 | 8,184 | 3,000 |
-| ask | 6 | 7,212 | 3,000 |
-| rect_clamp | 15 | 3,694 | 1,500 |
-| onset | 6 | 1,517 | 600 |
-| offset | 60 | 1,173 | 1,500 |
-| modulation | 6 | 701 | in "the rest", 800 |
-| rect_step | 3 | 617 | in "the rest", 800 |
-| quiescent | 1 | 528 | 200 |
-| rect_eff | 3 | 497 | 400 |
-| release_margin | 60 | 169 | in "the rest", 800 |
-| ldo_reg | 3 | 74 | in "the rest", 800 |
-| knee | 60 | 73 | in "the rest", 800 |
-| brownout | 3 | 50 | in "the rest", 800 |
-| por_trip | 3 | 41 | in "the rest", 800 |
-| ldo_loop | 6 | 9 | in "the rest", 800 |
-| bias_start | 3 | 4 | in "the rest", 800 |
-| total | | 24,543 | 12,000 with model and logic |
+| frame | 3 | 11,338 | 3,000 |
+| ask | 6 | 9,324 | 3,000 |
+| rect_clamp | 15 | 4,528 | 1,500 |
+| onset | 6 | 2,024 | 600 |
+| offset | 60 | 1,245 | 1,500 |
+| quiescent | 1 | 879 | 200 |
+| modulation | 6 | 813 | in "the rest", 800 |
+| rect_step | 3 | 754 | in "the rest", 800 |
+| rect_eff | 3 | 658 | 400 |
+| release_margin | 60 | 268 | in "the rest", 800 |
+| ldo_loop | 6 | 232 | in "the rest", 800 |
+| gap | 12 | 117 | in "the rest", 800 |
+| brownout | 3 | 111 | in "the rest", 800 |
+| ldo_reg | 3 | 92 | in "the rest", 800 |
+| knee | 60 | 92 | in "the rest", 800 |
+| por_trip | 3 | 66 | in "the rest", 800 |
+| bias_start | 3 | 5 | in "the rest", 800 |
+| total | | 32,546 | 12,000 with model and logic |
 
-gap, which drains the rail through a field gap and returns it, is newer
-than that run and is not in the table. frame at slow alone took most of
-the run's length. The plan's budget is
+frame at slow alone took 97 minutes, nearly all of the run's length, and
+frame has 150 minutes in `signoff/nartic.toml`. The plan's budget is
 12,000 CPU-seconds and 30 minutes on 8 cores for a whole run; this run is
-twice over it, and the miss is listed in `signoff/pending` (ci_cpu_budget).
+nearly three times over it, and the miss is listed in `signoff/pending`
+(ci_cpu_budget).
 A whole-chip transient needs about 2,000 accepted time points a simulated
 microsecond, each with about three Newton iterations, and nine tenths of
 the time goes to loading the device models. Faster solver settings were
